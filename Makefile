@@ -1,0 +1,43 @@
+# Dinrex regulating rectifier
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/rectifier.toml
+
+.PHONY: setup test signoff check regulate pfm clean
+
+# Set up the Python environment
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy
+	touch $@
+
+# Unit tests of the project's own code
+test: setup
+	$(VENV)/bin/python -m pytest -v tests
+
+# Every configuration through signoff
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# The test command: unit tests, then signoff
+check: test signoff
+
+# Main job: whole circuit at the typical corner, 100 uA
+regulate: setup
+	$(SIM) regulate --corner tt
+
+# PFM stepping on the whole circuit, outside CI
+pfm: setup
+	$(SIM) pfm_down --corner tt
+	$(SIM) pfm_step --corner tt
+	$(SIM) pfm_step --corner ss_0c_rf1v3
+
+clean:
+	rm -rf build

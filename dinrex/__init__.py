@@ -1,0 +1,1 @@
+"""Dinrex regulating rectifier: trim routine and behavioural model."""

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Dinrex trim: one reading at 27 C, then the trimmed rail at the corner."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dinrex import trim  # noqa: E402
+
+READING_TEMP = 27
+READING_AMP = 1.45
+
+# The reading measures over the second microsecond after the presets; the
+# trimmed run, from the same presets, over the half microsecond after the first.
+
+# Devices whose mismatch draws identify the sample in both logs
+PROBES = [
+    "@m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]",
+    "@m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto]",
+]
+
+DECK = """Dinrex {part}
+.include {header}
+.include {netlist}
+.param trim_code = {code}
+.include {root}/benches/rf_source.inc
+.include {root}/spice/pfm_selector.spice
+.include {root}/spice/rectifier.spice
+.include {root}/benches/whole.inc
+.include {root}/benches/presets.inc
+iload vdd 0 100u
+.control
+set num_threads=1
+save vdd xdut.r144 xdut.r36 xdut.r18
+tran 40p {stop} 0 40p
+meas tran vdd_first avg v(vdd) from=1u to={middle}
+meas tran vdd_second avg v(vdd) from={middle} to={stop}
+meas tran vrail avg v(vdd) from=1u to={stop}
+let drift_mv = 1000*abs(vdd_second - vdd_first)
+echo "sample identity:"
+print {probes}
+echo "window drift $&drift_mv mV"
+if drift_mv gt 1
+  echo "rail unsettled"
+else
+  print vrail
+end
+.endc
+.end
+"""
+
+
+def header_at(header_text, temp, amp):
+    """Return the corner header with its temperature and amplitude replaced."""
+    text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", header_text)
+    text, amps = re.subn(r"(?m)^\.param amp=.*$", f".param amp={amp}", text)
+    if temps != 1 or amps != 1:
+        raise SystemExit("dc_trim: the corner header has no single .temp and amp line")
+    return text
+
+
+def simulate(work, part, header, netlist, code, stop_us):
+    """Run one whole-circuit deck for stop_us and return its log."""
+    deck = work / f"{part}.sp"
+    log = work / f"{part}.log"
+    deck.write_text(DECK.format(part=part, header=header, netlist=netlist, code=code,
+                                root=ROOT, probes=" ".join(PROBES),
+                                stop=f"{stop_us}u", middle=f"{(1 + stop_us) / 2}u"))
+    print(f"dc_trim: running {part} at code {code}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"dc_trim: ngspice failed in {part}, see {log}")
+    return log.read_text()
+
+
+def reading_of(log_text, part):
+    """Return the rail's mean from a log, or stop when the run printed none."""
+    try:
+        return trim.parse_reading(log_text, "vrail")
+    except ValueError as error:
+        raise SystemExit(f"dc_trim: the {part} gave no rail figure ({error})") from None
+
+
+def identity(log_text):
+    """Return the probed mismatch draws as printed in a log."""
+    values = []
+    for line in log_text.splitlines():
+        if line.startswith("@m."):
+            values.append(line.split("=")[1].strip())
+    if len(values) != len(PROBES):
+        raise SystemExit("dc_trim: the sample identity is missing from a log")
+    return values
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # Read the untrimmed rail at 27 C and 1.45 V
+    reading_header = work / "header_reading.spice"
+    reading_header.write_text(header_at(header_path.read_text(), READING_TEMP, READING_AMP))
+    reading_log = simulate(work, "reading", reading_header, netlist, trim.CENTRE_CODE, 2)
+    reading_v = reading_of(reading_log, "reading")
+
+    # Pick the code
+    code = trim.pick_code(reading_v)
+    print(f"dc_trim: {corner} reading {reading_v:.4f} V at code 16 gives code {code}")
+
+    # Continue the same sample at the corner with that code
+    trimmed_log = simulate(work, "trimmed", header_path, netlist, code, 1.5)
+    trimmed_v = reading_of(trimmed_log, "trimmed run")
+
+    first, second = identity(reading_log), identity(trimmed_log)
+    print(f"dc_trim: mismatch draws, reading {' '.join(first)}; trimmed {' '.join(second)}")
+    if first != second:
+        raise SystemExit("dc_trim: the two runs are not the same sample")
+
+    print(f"untrimmed_mv = {1000 * abs(reading_v - trim.TARGET_V):.3f}")
+    print(f"code = {code}")
+    print(f"error_mv = {1000 * abs(trimmed_v - trim.TARGET_V):.3f}")
+
+
+if __name__ == "__main__":
+    main()

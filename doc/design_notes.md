@@ -1,0 +1,39 @@
+# Design notes
+
+These notes record each design failure met while Dinrex was built, with its cause and the fix. Figures name the bench and corner that gave them, and all come from schematic netlists run with `signoff sim`.
+
+## Device speed at a 1.0 V rail
+
+The plan assumed the pulse path (comparator 100 ps, latch 60 ps, driver 150 ps at ss and 0 C) would fit inside the 1.53 ns window at 1.3 V. At a 1.0 V rail the PDK's devices are far slower than that. A fan-out-of-3 inverter (pfet_01v8 2 um, nfet_01v8_lvt 1 um, L 0.15 um) takes about 230 ps rising and 180 ps falling at tt, 590 ps rising at ss and 0 C, and 120 ps at ff and 70 C (scratch inverter chain). pfet_01v8 has |Vt| near 0.62 V at minimum length and narrow width, rising to 0.8 V at L 0.5 um, so every rising edge is slow. The blocks were therefore sized with nfet_01v8_lvt pull-downs on every timed falling edge and with the timed rising edges kept to as few stages as possible. The comparator, latch and driver still need about 1.1 ns from the comparator trip to the switch gate at tt, which is the main limit on the design (see the pulse path below).
+
+## OTA gain
+
+A five-transistor OTA with an nfet_01v8_lvt pair at 0.6 V common mode and a pfet_01v8 mirror reaches only 27 to 28 dB (ota bench, all corners), short of the 34 dB planned. A mirror longer than 0.2 um has too high a threshold to keep the pair saturated at 0.97 V (the pair's drain falls below its tail at ss and 0 C), and a 0.15 um mirror loses output resistance (20 dB). Eight narrow fingers of 1/0.2 um were used, which gives the most gain that keeps the pair saturated at every corner. The loop's DC error is set by this gain over the VCON range, so it appears in the regulation rows.
+
+## OTA systematic offset
+
+The OTA's output sits near 0.7 V in regulation while its mirror node sits near 0.36 V, so the pair needs about 12 mV of input difference (ota bench, tt). With an ideal 0.6 ratio the rail settled 25 mV high at code 16 in a whole-circuit trial at tt. The lower leg of the divider was raised from 300 to 320 kOhm to cancel this at the typical VCON.
+
+## Trim switches
+
+With 4 um pMOS segment shorts, the on resistance added up to 6.6 kOhm a switch at ss and 0 C, where the drive is only about 0.2 V over threshold. The largest step was 15 mV at ff and the range fell to 7.1 % at ss (trim bench). The shorts were widened to 80 um (eight 10 um fingers), which gives 7.3 to 7.7 mV steps and at least 9.3 % of range at every corner.
+
+## Power stage
+
+- The off gate first sat at vdd while rf peaked 0.6 V higher. A vmax selector gated from vdd left vmax a threshold below rf, so the off stage pushed 15.5 uA into vdd at ff, 70 C and 1.6 V. The rf-side selector is now gated from a diode one threshold below vdd, which lets vmax follow rf once rf passes vdd.
+- A selector gated by the opposite rf node pulled vmax below vdd for part of every cycle, and a reservoir capacitor on vmax dumped its charge into vdd in every low half-cycle. Both were dropped.
+- A single nfet_01v8 of W 0.42 um and L 20 um as the bias sink stopped ss runs with a BSIM error (negative Pclm). Four L 8 um devices in series replace it.
+- At turn-off the driver's last stage drew its charge from vmax, which collapsed to 0.8 V while rf was still 1.13 V, so the gate stalled near 0.5 V and the switch never opened fully (toff 802 ps, power_stage at tt). A boost pMOS from rf to vmax, gated by the switch gate itself, now holds vmax at rf while the switch conducts and turns off with it. The driver's first inverter was widened, which brought toff to 411 ps.
+- The plan's 40 um switch gave 0.48 ns pulses at 144 MHz and 100 uA, under the 0.5 ns threshold at which the selector steps down, so the selector would hunt between 144 and 36 MHz. The switch was cut to 20 um. The pulse at 100 uA is then about 0.7 ns for the same conduction loss, and the gate energy halves.
+
+## Pulse path
+
+- The first comparator fired 434 ps after rf crossed vdd at tt (pulse_gen). A pMOS common-gate stage with its gate at 0 V or above cannot trip below about 0.85 V at a 1.0 V rail. The comparator was rebuilt around an nfet_01v8_lvt common-gate device with its source on rf and its gate on wake. Its drain follows rf up to about a threshold below vdd and a skewed inverter trips at about 0.6 V, so the trip leads the crossing by the delay of the latch and driver.
+- In the latch, hold devices fed back from the detectors fought the precharge (16 uA static), a three-high pMOS NOR could not pull the pulse above 0.45 V, and the long detector was wired with its threshold below the cap detector's. The holds act only while set is high, the output is a NAND of set and both detector outputs, and the detector sizes were swapped.
+- The full flag raced the cap ramp, which keeps falling for a gate delay after a VCON-ended pulse, and pulses of 0.35 ns or less could not clear it. Full is now set only while the VCON detector has not fired, and cleared by set.
+- A 4 um starving device gave runt pulses at VCON 0.85 V. It is 3 um. The shortest full-swing pulse is about 0.35 ns, set by the latch's own four-gate loop.
+- The width is not linear in VCON. The starved current goes as the square of the overdrive or, below threshold, exponentially, so the width is flat at the cap from 0.5 to 0.6 V and falls steeply above 0.7 V.
+
+## Whole circuit at 36 MHz
+
+In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fell from 1.0 to 0.83 V within 1 us. The capped pulse, which starts about 0.7 ns after the trip, conducts for well under 1 ns and cannot carry the 1.4 pC a pulse that 100 uA needs at 36 MHz. Once the rail sagged, every gate slowed, the pulses moved into the reverse half of the cycle and the rail collapsed further. At 144 MHz the same circuit regulated, with 0.72 ns pulses at VCON 0.71 V. The selector therefore holds 144 MHz at 100 uA at tt, and the whole-circuit benches start there.
