@@ -1,12 +1,13 @@
-* Settled state at 100 uA, preset for whole-circuit DC runs
+* Settled state for whole-circuit runs
+* A deck sets preset_vcon and the selector state (preset_r144, preset_r36,
+* preset_r18 and preset_seen, each 0 or 1) before it includes this file.
 
 * rail, VCON and the compensation node
-.param preset_vcon = 0.694
 .ic v(vdd)={vdd} v(xdut.vcon)={preset_vcon} v(xdut.xota.comp)={preset_vcon}
 
-* Selector at 144 MHz with its counter at zero, just before a clk rising edge,
-* and a long pulse already seen in this check period. Only the closed
-* latches of the divider are set, because an open master follows its input.
+* Selector with its counter at zero, just before a clk rising edge. Only the
+* closed latches of the divider are set, because an open master follows its
+* input. Wake is high at a rate whose cycle starts here.
 .ic v(xdut.xpfm.c0)=0 v(xdut.xpfm.xc0.m1)=0
 .ic v(xdut.xpfm.c1)=0 v(xdut.xpfm.xc1.m1)=0
 .ic v(xdut.xpfm.c2)=0 v(xdut.xpfm.xc2.m1)=0
@@ -14,5 +15,5 @@
 .ic v(xdut.xpfm.c4)=0 v(xdut.xpfm.xc4.m1)=0
 .ic v(xdut.xpfm.c5)=0 v(xdut.xpfm.xc5.m1)=0
 .ic v(xdut.xpfm.c6)=0 v(xdut.xpfm.xc6.m1)=0
-.ic v(xdut.r144)={vdd} v(xdut.xpfm.n36)={vdd} v(xdut.xpfm.n18)={vdd}
-.ic v(xdut.xpfm.seen)={vdd} v(xdut.wake)={vdd}
+.ic v(xdut.r144)={vdd*preset_r144} v(xdut.xpfm.n36)={vdd*(1 - preset_r36)} v(xdut.xpfm.n18)={vdd*(1 - preset_r18)}
+.ic v(xdut.xpfm.seen)={vdd*preset_seen} v(xdut.wake)={vdd*preset_r144}

@@ -1,5 +1,9 @@
 Dinrex regulation at 100 uA
 .param trim_code = 16
+
+* settled state at tt, 100 uA
+.param preset_vcon = 0.694
+.param preset_r144 = 1 preset_r36 = 0 preset_r18 = 0 preset_seen = 1
 .include rf_source.inc
 .include ../spice/pfm_selector.spice
 .include ../spice/rectifier.spice
@@ -55,6 +59,8 @@ let rf_open_error_pct = 100*abs(rf_open_v/amp_set - 1)
 meas tran wake_avg avg v(xdut.wake) from=1u to=2u
 let rate_mhz = 144*wake_avg/vrail
 
+* The open amplitude does not depend on the rectifier, so it is always printed
+print rf_open_v rf_open_error_pct
 echo "window drift $&drift_mv mV, rate bits swing $&swing V"
 if rate_changed
   echo "regulate: the pulse rate changed inside the window, so no figure is printed"
@@ -62,7 +68,7 @@ else
   if unsettled
     echo "regulate: the rail moved between the window's halves, so no figure is printed"
   else
-    print error_mv ripple_mv pce_pct control_uw rf_peak_v rf_open_v rf_open_error_pct rate_mhz
+    print error_mv ripple_mv pce_pct control_uw rf_peak_v rate_mhz
   end
 end
 .endc

@@ -77,3 +77,68 @@ The plan of Dinrex was reviewed before any block was designed. Reviewers who had
      - serious
      - A bench drives the transistor selector alone with full and long through every transition and illegal state, with the counter preset, against the expected sequence.
      - pfm_logic bench, row pfm_logic; comparison with the RTL is pending until the RTL exists
+
+Review of the changed plan
+--------------------------
+
+The first transistor cut changed the plan: a common-gate nMOS comparator, a 20 um switch with a boost device on vmax, 144 MHz at 100 uA, a 320 kOhm lower divider leg and a rail detector. A reviewer who had no part in the design was given only the specification and the changed plan, and worked cases through it by hand. The findings stand below. Cases marked open are not fixed in this cut, and the rows that show them are in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - C1
+     - The pulse path is too slow for the window. At tt and 1.3 V the gate falls 1.77 to 2.04 ns after the zero crossing, which leaves at most 30 to 66 uA at 144 MHz. At ss and 0 C the path takes about 2.8 ns and the gate falls after the window has closed, so the switch conducts only in reverse.
+     - serious
+     - Open. Launch the pulse ahead of the crossing (for example from the opposite half's trip, through a delay locked to this half's comparator), and budget the path at ss, 0 C and 1.3 V.
+     - regulate at 1.3 V and at the slow corners, row window_reverse (all pending)
+   * - C2
+     - The fixed 1.17 ns cap runs past the window at 1.3 V, so net charge falls as VCON falls below the value that ends the pulse at the crossing. Any demand above the in-window maximum pins VCON at its floor and the rail collapses.
+     - serious
+     - Open. End the pulse on a reverse-current detector or at the falling crossing, and keep the RC cap inside the window as a backup. Seen in regulate at tt and 1.3 V, where the rail fell to 0.75 V.
+     - row window_reverse; regulate at tt and 1.3 V (pending)
+   * - C3
+     - The rate ladder hunts. With the pulse starting after the peak, charge grows at most linearly with width, so every load from about 25 to 85 uA at tt and 1.45 V is empty at 144 MHz and full at 36 MHz. At ff, 70 C and 1.6 V the 100 uA pulse is about 0.38 ns, so the selector steps down within one check period.
+     - serious
+     - Open. Make empty depend on the rate and on charge, or use a window comparator on VCON with hysteresis, and preset the rate for each corner.
+     - ``make pfm`` (not yet run); regulate at the fast corners prints no figure when the rate changes
+   * - C4
+     - The loop gain is about 7.5 times lower than the plan's estimate, because the pulse ends near the falling crossing with little overdrive. Crossover falls near 0.13 MHz, and the gain varies by more than 3 times over load and amplitude.
+     - serious
+     - Open. Redo the compensation once the pulse timing is fixed.
+     - model rows loop_stability and load_step (pending until the model exists)
+   * - C5
+     - A load step between 8 and 80 uA misses 30 mV both ways. Full needs VCON to move 0.25 V, by which time the rail is 42 mV down, and two up-steps can each wait 55.6 ns. On the way down the shortest pulse carries 63 uA at 144 MHz for a whole check period.
+     - serious
+     - Open. Step up on a fast undervoltage or VCON threshold, and step down on VCON at its top.
+     - model row load_step (pending)
+   * - C6
+     - The power budgets were kept at 36 MHz. At 144 MHz control power is about 51 uW and the drivers draw about 40 uW, so efficiency falls near 41 to 47 %.
+     - serious
+     - Open. Measured at tt: control power 53 uW and efficiency 34 % at 1.45 V, 31 % at 1.6 V. Cutting the comparator's load current at its trip and the selector's clocking are the first steps.
+     - rows control_power and efficiency (pending)
+   * - C7
+     - VCON and the compensation node are preset to the tt value at every corner and amplitude. About 0.1 V off, the 0.8 us compensation tail moves the mean by 1.4 mV between the window's halves, so the bench prints no figure.
+     - moderate
+     - Open for corners other than tt. Presets for each corner come after the pulse timing is fixed.
+     - regulate and dc_trim at the other corners (pending)
+   * - C8
+     - A master-slave flip-flop cannot meet 200 ps clock-to-output at ss and 0 C, where one inverter takes 590 ps, so wake and the divide-by-eight edge land late, and a flag may be cleared by the next set before it is sampled.
+     - minor
+     - The selector counts falling clk edges and samples full and long half a cycle from the clk rising edge.
+     - row pfm_logic at every corner
+   * - C9
+     - The OTA term of the DC error budget is understated. Each volt of VCON moves the output by 73 mV, and VCON moves about 0.13 V between 1.45 and 1.3 V.
+     - minor
+     - Open. Steepen the latch's width against VCON, or raise the OTA's gain.
+     - row dc_trimmed (pending)
+   * - C10
+     - The divider's figures were stale after the lower leg changed to 320 kOhm. The step is 3.5/520 of the rail (0.67 %), not 0.7 %.
+     - minor
+     - Fixed. The trim routine and its tests use 3.5 kOhm over the 520 kOhm string at code 16.
+     - tests/test_trim.py, trim bench

@@ -28,6 +28,8 @@ DECK = """Dinrex {part}
 .include {header}
 .include {netlist}
 .param trim_code = {code}
+.param preset_vcon = 0.694
+.param preset_r144 = 1 preset_r36 = 0 preset_r18 = 0 preset_seen = 1
 .include {root}/benches/rf_source.inc
 .include {root}/spice/pfm_selector.spice
 .include {root}/spice/rectifier.spice
@@ -40,7 +42,7 @@ save vdd xdut.r144 xdut.r36 xdut.r18
 tran 40p {stop} 0 40p
 meas tran vdd_first avg v(vdd) from=1u to={middle}
 meas tran vdd_second avg v(vdd) from={middle} to={stop}
-meas tran vrail avg v(vdd) from=1u to={stop}
+meas tran rail_mean avg v(vdd) from=1u to={stop}
 let drift_mv = 1000*abs(vdd_second - vdd_first)
 echo "sample identity:"
 print {probes}
@@ -48,6 +50,7 @@ echo "window drift $&drift_mv mV"
 if drift_mv gt 1
   echo "rail unsettled"
 else
+  let vrail = rail_mean
   print vrail
 end
 .endc

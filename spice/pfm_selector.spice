@@ -154,8 +154,8 @@ XM101 zone zone_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XM102 zone zone_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice, weak pMOS
 
 * wake stage, open while clk is high
-* One gate and one wide pMOS lie between the clk pin and wake, to meet the
-* rising-edge delay at ss with 10 fF of comparator inputs.
+* One gate and one wide pMOS lie between the clk pin and wake, to keep the
+* rising edge short with 10 fF of comparator inputs.
 XM103 wake_g clk wake_g1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the clk edge
 XM104 wake_g1 r144 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall at the clk edge
 XM105 wake_g1 c0 wake_g2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, fast fall at the clk edge
@@ -164,7 +164,7 @@ XM107 wake_g clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XM108 wake_g3 r144 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ restores wake_g quickly in a skipped cycle
 XM109 wake_g c0 wake_g3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ restores wake_g quickly in a skipped cycle
 XM110 wake_g zone wake_g3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ restores wake_g quickly in a skipped cycle
-XM111 wake wake_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls 10 fF up within 0.4 ns at ss, where it has 0.2 V of overdrive
+XM111 wake wake_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, as a pMOS has about 0.2 V of overdrive at ss
 * The pull-down and the keeper's nMOS are cut while the rail is low, so that
 * the rail force wins at any supply.
 XM112 wake clk wake_d1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ four in series, wake falls within 0.5 ns at ss
@@ -190,7 +190,8 @@ XM124 rail_mid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0
 XM125 rail_mid por vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis, holds rail_ok low on a fast ramp
 XM126 por rail_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XM127 por rail_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives four gates
-* The pMOS drain couples rail_ok to vdd; this cap keeps it low on a fast ramp.
+* The wide pMOS drain couples rail_ok to vdd, and this cap keeps rail_ok low
+* on a fast ramp.
 XC1 rail_ok vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
 
 .ends pfm_selector

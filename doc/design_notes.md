@@ -37,3 +37,16 @@ With 4 um pMOS segment shorts, the on resistance added up to 6.6 kOhm a switch a
 ## Whole circuit at 36 MHz
 
 In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fell from 1.0 to 0.83 V within 1 us. The capped pulse, which starts about 0.7 ns after the trip, conducts for well under 1 ns and cannot carry the 1.4 pC a pulse that 100 uA needs at 36 MHz. Once the rail sagged, every gate slowed, the pulses moved into the reverse half of the cycle and the rail collapsed further. At 144 MHz the same circuit regulated, with 0.72 ns pulses at VCON 0.71 V. The selector therefore holds 144 MHz at 100 uA at tt, and the whole-circuit benches start there.
+
+## PFM selector
+
+- With always-on weak keepers the flip-flop's transmission gate could not overdrive the keeper nMOS, even at L 4 um at tt. The keeper's pull-down is now switched off by the clock while its latch is open.
+- A fan-out-of-1 inverter takes about 300 ps at ss and 0 C, so the ripple counter and the rate update finished after the next clk edge. The rate register is clocked at the count from 6 to 7, count 7 is enabled at every rate, and the first counter bit feeds the wake gate directly.
+- The first wake stage put two wide pMOS in series and took 632 ps at tt. It is now one gate driving a single 16 um pMOS, with wider restoring devices on that gate against charge sharing in skipped cycles.
+- A rail detector built on a pMOS of L 0.25 um or less leaked enough at ff and 70 C to drop its threshold to 0.25 V. It uses a 14/0.3 um pMOS against two nfet_01v8_lvt of L 20 um in series, with hysteresis across one of them. The regular nfet_01v8 at 0.42/20 um stops ngspice at ss with a failed model check.
+- The detector pMOS's drain coupled rail_ok up with a fast rail ramp. A 50 fF MIM and a stronger hysteresis device hold rail_ok low. Below about 0.7 V the clocked pull-down and keeper of the wake stage beat the forcing pMOS, so both are now cut by a device gated on rail_ok.
+- The flip-flop's clock-to-output is 1.0 to 1.9 ns at ss and 0 C (0.49 to 0.79 ns at tt), against 200 ps planned, and wake rises 551 ps after clk at ss (245 ps at tt), against 400 ps planned. The selector therefore counts falling clk edges and samples full and long mid-cycle, where they are stable.
+
+## Cap and mismatch
+
+With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all three mismatch samples at tt (dc_trim, seeds 1 to 3) fell to about 0.8 V. In the traces the first up pulses were too short to pass the driver, the rail sagged, VCON fell, and the pulses grew until the gate stayed low after rf had fallen below the rail (a 1.8 ns pulse, conducting in reverse). The cap sat at the peak of the charge against width at 1.45 V, so any transient that pushed VCON to its floor reversed the loop's sign (design review C2). The cap ramp's resistor was cut from 4 to 1 um and its MIM from 1.5 to 1 um, which brings the cap to 0.98 ns at tt (pulse_gen run by hand on the same deck) and the width at VCON 0.7 V to 0.71 ns.

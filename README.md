@@ -1,0 +1,69 @@
+# Dinrex
+
+Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural implants, designed at transistor level on SKY130. It takes the RF voltage of an on-chip coil's tank and delivers a regulated 1.0 V at 100 uA into a 1 nF cap_mim_m3_1, with no LDO. The rectifier regulates by itself: each power pMOS conducts only while its tank node is above the rail, for a pulse whose width an error amplifier sets (PWM), and a selector of static flip-flops changes how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz).
+
+```
+ RF source, 50 ohm         coil 23.7 nH, Q 10 (testbench)
+        |                          |
+ rfp ---+------+-------------------+
+        | tank |  power_switch up: pMOS rfp -> vdd, lvt clamp rfn -> vss, vmax
+       === MIM |        ^ gate_up                         vdd --+-- 1 nF MIM -- load
+        |      |  power_switch dn (mirror image)                |
+ rfn ---+------+        ^ gate_dn                         sense_divider <- trim[4:0]
+                  gate_driver x2 (last stage on vmax)           | sen
+ clk -> pfm_selector   delay_latch x2 <---- vcon <---- ota <----+
+          | wake  ^ full, long  ^ set                   ^ vref
+          v       |             |
+        comparator x2 ----------+   (rf*_sense against vdd, enabled by wake)
+```
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfp, rfn | inout | Tank nodes. The coil is connected between them, outside the core. The 50.9 pF tank MIM is inside. |
+| rfp_sense, rfn_sense | input | Comparator inputs, tied to rfp and rfn. |
+| vdd | inout | Regulated rail, 1.0 V, with the 1 nF decoupling MIM inside. |
+| vdd_ctl | input | Supply of the comparators, latches, OTA, divider and selector, tied to vdd. |
+| vss | ground | Ground and substrate. |
+| vref | input | Reference, 0.60 V. |
+| clk | input | 144 MHz clock, rising at the upward zero crossing of rfp - rfn. |
+| trim0 to trim4 | input | Trim code, static CMOS levels. Code 16 sets 1.0 V, and each code moves the rail by 0.67 %. |
+
+## Results
+
+Figures come from `signoff sim signoff/rectifier.toml BENCH --corner CORNER` on schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Using the project
+
+You need the tool `signoff`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. You also need ngspice 45 and the sky130A PDK under `$PDK_ROOT`, and Python 3 with `venv`.
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit regulating 100 uA at the typical corner:
+
+    make regulate
+
+The second is the test command. It runs the unit tests and then `signoff run` on each configuration in `signoff/`:
+
+    make check
+
+`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI. The results of each run land in `build/signoff/`.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| spice/ | One subcircuit a block, and the top level `rectifier.spice` |
+| benches/ | ngspice testbenches and the RF drive, clock and load fixture |
+| dinrex/ | Trim routine |
+| scripts/ | The trim command bench (`dc_trim.py`) |
+| signoff/ | The signoff configuration, its locked limits and the pending list |
+| tests/ | Unit tests |
+| doc/ | Design review, design notes |
+
+## Reference
+
+C. Kim, S. Ha, J. Park, A. Akinin, P. P. Mercier and G. Cauwenberghs, "A 144MHz Integrated Resonant Regulating Rectifier with Hybrid Pulse Modulation", Symposium on VLSI Circuits, 2015.
