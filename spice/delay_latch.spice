@@ -15,8 +15,8 @@ XMvdonep vdone vramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * It discharges only while pulse is high, so it stops where a VCON-ended pulse left it.
 XMcpre cramp set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMcstart cramp pulse ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRcap ctail vss vss sky130_fd_pr__res_high_po w=0.35 l=1 $ sets the cap near 1.0 ns at tt, inside the 1.45 V window
-XCcap cramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XRcap ctail vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ sets the cap near 1.2 ns at tt
+XCcap cramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XMchold cramp cdone hold vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold enable

@@ -49,4 +49,6 @@ In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fe
 
 ## Cap and mismatch
 
-With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all three mismatch samples at tt (dc_trim, seeds 1 to 3) fell to about 0.8 V. In the traces the first up pulses were too short to pass the driver, the rail sagged, VCON fell, and the pulses grew until the gate stayed low after rf had fallen below the rail (a 1.8 ns pulse, conducting in reverse). The cap sat at the peak of the charge against width at 1.45 V, so any transient that pushed VCON to its floor reversed the loop's sign (design review C2). The cap ramp's resistor was cut from 4 to 1 um and its MIM from 1.5 to 1 um, which brings the cap to 0.98 ns at tt (pulse_gen run by hand on the same deck) and the width at VCON 0.7 V to 0.71 ns.
+With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all three mismatch samples at tt (dc_trim, seeds 1 to 3) fell to about 0.8 V. In the traces the rail sagged, VCON fell, and the pulses grew until the switch gate stayed low for about 2.9 ns, long after rf had fallen below the rail, so the stage conducted in reverse. The cap sits near the peak of the charge against width at 1.45 V, so a transient that pushes VCON to its floor can reverse the loop's sign (design review C2).
+
+A shorter cap (ramp resistor 1 um instead of 4 um, ramp MIM 1 um instead of 1.5 um, 0.98 ns at tt in pulse_gen) was tried. It starved the loop at tt and 1.45 V: the rail fell from 0.99 to 0.96 V over the second microsecond of the regulate run, so no figure was printed. The 1.17 ns cap was restored, and the mismatch collapse stays open until the pulse path is rebuilt (design review C1 and C2).
