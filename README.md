@@ -32,9 +32,26 @@ Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural im
 
 ## Results
 
-Figures come from `signoff sim signoff/rectifier.toml BENCH --corner CORNER` on schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from one `signoff run signoff/rectifier.toml` of commit a56fb11 in a clean clone, made with `.ci/run` (CI run), except where a row names a `signoff sim` run made by hand. All are schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| regulation_typical | at most 20 mV | 3.87 mV | tt, 1.45 V | met |
+| regulation | at most 50 mV | 3.87 mV at tt; no figure elsewhere (the rail still moves by 1.9 to 46 mV between the window's halves) | every corner | unmet |
+| ripple | at most 15 mV | 1.38 mV at tt; no figure elsewhere | every corner | unmet |
+| ripple_stretch | at most 5.2 mV | 1.38 mV at tt | every corner | stretch |
+| efficiency | at least 40 % | 34.0 % at 1.45 V; no figure at 1.3 V (the rail collapses to 0.75 V) | tt | unmet |
+| control_power | at most 50 uW | 53.0 uW at 1.45 V | tt | unmet |
+| trim_corrects_high | at least 8 % | 11.2 to 11.9 % | every corner | met |
+| trim_corrects_low | at least 8 % | 8.9 to 9.1 % | every corner | met |
+| trim_step | at most 10 mV | 6.9 to 7.3 mV | every corner | met |
+| dc_trimmed | at most 20 mV | no figure: with mismatch the rail collapses in most samples | every corner, 3 samples | unmet |
+| window_reverse | at most 5 % | 152.8 % (`signoff sim ... window --corner tt --at amp=1.3`) | amp 1.3 V | unmet |
+| switch_off_leak | at most 1 uA | 0 uA (the held-off stage draws 2.6 to 5.5 uA from the rail) | every corner | met |
+| rf_scaling | at most 0.5 % | 0.04 % or less | every corner | met |
+| pfm_logic | 0 failures | 0 at tt, ss_0c_rf1v3 and ff_70c_rf1v6 (`signoff sim ... pfm_logic`) | every corner | see CI |
+
+At tt the selector holds 144 MHz at 100 uA, with VCON near 0.69 V and about 0.7 ns pulses. The OTA gives 27 to 28 dB at every corner (`signoff sim ... ota`). The start-up rows, the model rows (load_step, loop_stability, model_agreement) and the logic rows have no figure yet.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -52,3 +52,7 @@ In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fe
 With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all three mismatch samples at tt (dc_trim, seeds 1 to 3) fell to about 0.8 V. In the traces the rail sagged, VCON fell, and the pulses grew until the switch gate stayed low for about 2.9 ns, long after rf had fallen below the rail, so the stage conducted in reverse. The cap sits near the peak of the charge against width at 1.45 V, so a transient that pushes VCON to its floor can reverse the loop's sign (design review C2).
 
 A shorter cap (ramp resistor 1 um instead of 4 um, ramp MIM 1 um instead of 1.5 um, 0.98 ns at tt in pulse_gen) was tried. It starved the loop at tt and 1.45 V: the rail fell from 0.99 to 0.96 V over the second microsecond of the regulate run, so no figure was printed. The 1.17 ns cap was restored, and the mismatch collapse stays open until the pulse path is rebuilt (design review C1 and C2).
+
+## Simulation time
+
+The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us whole-circuit run at a 40 ps maximum step takes about 26,000 time points a microsecond and about 8 CPU-minutes on one thread of this machine (regulate at tt, run by hand), against the 5 budgeted in design review R11. A 100 ps maximum step cut the time points by 40 % but added rejected steps, and saved only about 5 % of the time. Without `set num_threads=1` ngspice spread one run over about four threads and took several times the CPU for little gain, so the configuration sets it.
