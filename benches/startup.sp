@@ -14,7 +14,7 @@ tran 40p 6u 0 40p uic
 
 * Final level and the last excursion outside 20 mV of it
 meas tran final_v avg v(vdd) from=5.5u to=6u
-meas tran peak_v max v(vdd)
+meas tran rail_peak max v(vdd)
 let outside = abs(v(vdd) - final_v) gt 0.02
 let settle_us = 1e6*vecmax(time*outside)
 echo "start-up: final rail $&final_v V, last excursion at $&settle_us us"
@@ -24,6 +24,7 @@ else
   if abs(final_v - 1.0) gt 0.05
     echo "startup: the rail settled away from its setting, so no figure is printed"
   else
+    let peak_v = rail_peak
     print settle_us peak_v
   end
 end

@@ -56,3 +56,7 @@ A shorter cap (ramp resistor 1 um instead of 4 um, ramp MIM 1 um instead of 1.5 
 ## Simulation time
 
 The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us whole-circuit run at a 40 ps maximum step takes about 26,000 time points a microsecond and about 8 CPU-minutes on one thread of this machine (regulate at tt, run by hand), against the 5 budgeted in design review R11. A 100 ps maximum step cut the time points by 40 % but added rejected steps, and saved only about 5 % of the time. Without `set num_threads=1` ngspice spread one run over about four threads and took several times the CPU for little gain, so the configuration sets it.
+
+## Start-up
+
+From a discharged rail with 10 kOhm the rail stops between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11). That is below the rail detector's release (0.73 V at tt), so the selector is still forced to 144 MHz with wake high, and the switches are held by their gate resistors. The cause is not traced yet. The passive path through the held-on switches and the drivers' and comparators' draw at 0.5 V both need checking. The first start-up deck printed the peak of this unsettled rail as its peak figure, which passed startup_peak by mistake. The deck now prints the peak only for a rail that has settled.
