@@ -71,7 +71,7 @@ The plan of Dinrex was reviewed before any block was designed. Reviewers who had
      - Start-up, 10 kOhm. Near 0.6 V the flip-flops can wake with no rate bit set, or at 18 MHz in a skipped cycle. Wake stays low, both switches are held off, and no pulse exists to flag full, so the rail can hover near 0.6 V.
      - serious
      - A rail detector in the selector forces the 144 MHz state and wake while the rail is below the level at which the flip-flops clock.
-     - pfm_logic bench ramps the rail from the no-bit and the 18 MHz skipped-cycle states
+     - pfm_logic bench ramps the rail from the no-bit and the 18 MHz skipped-cycle states (met). The whole-circuit start-up still stops near 0.47 V at tt, below the detector's release, for a cause not traced yet (rows startup_time and startup_peak, pending)
    * - S2
      - No CI row shows that the transistor selector steps between 36 and 18 MHz. Every whole-circuit run is preset to 36 MHz, so a wiring slip that never shifts from 18 to 36 MHz passes every row, and a slow part at 1.3 V then falls out of regulation on a step from 8 to 100 uA.
      - serious
