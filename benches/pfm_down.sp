@@ -1,14 +1,9 @@
 Dinrex rate step-down from 144 MHz at 100 uA
 .param trim_code = 16
+.include settled.inc
 
 * 144 MHz with no long pulse seen yet
-.param preset_vcon = 0.694
 .param preset_r144 = 1 preset_r36 = 0 preset_r18 = 0 preset_seen = 0
-.include rf_source.inc
-.include ../spice/pfm_selector.spice
-.include ../spice/rectifier.spice
-.include whole.inc
-.include presets.inc
 
 * Load
 iload vdd 0 100u

@@ -1,14 +1,10 @@
 Dinrex load step from 8 to 80 uA at 18 MHz
 .param trim_code = 16
+.include settled.inc
 
 * 18 MHz at 8 uA, VCON near the short end of its range
 .param preset_vcon = 0.8
 .param preset_r144 = 0 preset_r36 = 0 preset_r18 = 1 preset_seen = 1
-.include rf_source.inc
-.include ../spice/pfm_selector.spice
-.include ../spice/rectifier.spice
-.include whole.inc
-.include presets.inc
 
 * Load, 8 uA stepping to 80 uA at 1.5 us with a 10 ns edge
 iload vdd 0 pwl(0 8u 1.5u 8u 1.51u 80u)

@@ -1,9 +1,9 @@
-* Settled state for whole-circuit runs
-* A deck sets preset_vcon and the selector state (preset_r144, preset_r36,
-* preset_r18 and preset_seen, each 0 or 1) before it includes this file.
+* Presets for whole-circuit runs
+* settled.inc defines preset_vdd, preset_vcon and the selector state
+* (preset_r144, preset_r36, preset_r18 and preset_seen), then includes this file.
 
 * rail, VCON and the compensation node
-.ic v(vdd)={vdd} v(xdut.vcon)={preset_vcon} v(xdut.xota.comp)={preset_vcon}
+.ic v(vdd)={preset_vdd} v(xdut.vcon)={preset_vcon} v(xdut.xota.comp)={preset_vcon}
 
 * Selector with its counter at zero, just before a clk rising edge. Only the
 * closed latches of the divider are set, because an open master follows its
@@ -15,5 +15,5 @@
 .ic v(xdut.xpfm.c4)=0 v(xdut.xpfm.xc4.m1)=0
 .ic v(xdut.xpfm.c5)=0 v(xdut.xpfm.xc5.m1)=0
 .ic v(xdut.xpfm.c6)=0 v(xdut.xpfm.xc6.m1)=0
-.ic v(xdut.r144)={vdd*preset_r144} v(xdut.xpfm.n36)={vdd*(1 - preset_r36)} v(xdut.xpfm.n18)={vdd*(1 - preset_r18)}
-.ic v(xdut.xpfm.seen)={vdd*preset_seen} v(xdut.wake)={vdd*preset_r144}
+.ic v(xdut.r144)={preset_vdd*preset_r144} v(xdut.xpfm.n36)={preset_vdd*(1 - preset_r36)} v(xdut.xpfm.n18)={preset_vdd*(1 - preset_r18)}
+.ic v(xdut.xpfm.seen)={preset_vdd*preset_seen} v(xdut.wake)={preset_vdd*preset_r144}

@@ -1,14 +1,6 @@
 Dinrex regulation at 100 uA
 .param trim_code = 16
-
-* settled state at tt, 100 uA
-.param preset_vcon = 0.694
-.param preset_r144 = 1 preset_r36 = 0 preset_r18 = 0 preset_seen = 1
-.include rf_source.inc
-.include ../spice/pfm_selector.spice
-.include ../spice/rectifier.spice
-.include whole.inc
-.include presets.inc
+.include settled.inc
 
 * Load
 iload vdd 0 100u
@@ -16,7 +8,7 @@ iload vdd 0 100u
 
 .control
 save vdd vdd_ctl tankp tankn openp openn xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18
-+ vpin_p#branch vpin_n#branch vsense_p#branch vsense_n#branch vctl#branch
++ vpin_p#branch vpin_n#branch vsense_p#branch vsense_n#branch vctl#branch vclk#branch
 tran 40p 2u 0 40p
 
 * Check the window is settled and at one rate
@@ -40,16 +32,23 @@ meas tran vdd_max max v(vdd) from=1u to=2u
 let error_mv = 1000*abs(vrail - 1.0)
 let ripple_mv = 1000*(vdd_max - vdd_min)
 
-* Power drawn from the tank, and control power
+* Power drawn from the tank, and control power including the clock input
 let p_tank = v(tankp)*(i(vpin_p) + i(vsense_p)) + v(tankn)*(i(vpin_n) + i(vsense_n))
 let p_sense = v(tankp)*i(vsense_p) + v(tankn)*i(vsense_n)
 let p_ctl = v(vdd)*i(vctl)
+* A clock buffer on the rail would draw the pin's charge at the rail voltage.
+* The ideal source takes most of that energy back on its falling ramp, so only
+* the charge it delivers is counted.
+let i_clock = -i(vclk)
+let p_clock = v(vdd)*i_clock*(i_clock gt 0)
 meas tran p_tank_avg avg p_tank from=1u to=2u
 meas tran p_sense_avg avg p_sense from=1u to=2u
 meas tran p_ctl_avg avg p_ctl from=1u to=2u
+meas tran p_clock_avg avg p_clock from=1u to=2u
 let p_load = 100e-6*vrail
 let pce_pct = 100*p_load/p_tank_avg
-let control_uw = 1e6*(p_ctl_avg + p_sense_avg)
+let clock_uw = 1e6*p_clock_avg
+let control_uw = 1e6*(p_ctl_avg + p_sense_avg + p_clock_avg)
 
 * RF levels and pulse rate
 meas tran rf_peak_v max v(tankp) from=1u to=2u
@@ -68,7 +67,7 @@ else
   if unsettled
     echo "regulate: the rail moved between the window's halves, so no figure is printed"
   else
-    print error_mv ripple_mv pce_pct control_uw rf_peak_v rate_mhz
+    print error_mv ripple_mv pce_pct control_uw clock_uw rf_peak_v rate_mhz
   end
 end
 .endc

@@ -15,8 +15,18 @@ from dinrex import trim  # noqa: E402
 READING_TEMP = 27
 READING_AMP = 1.45
 
-# The reading measures over the second microsecond after the presets; the
-# trimmed run, from the same presets, over the half microsecond after the first.
+# Measurement windows in us from the presets, as (start, middle, stop)
+RF_PERIOD_US = 1 / 144
+LOOP_TAU_US = 0.8
+READING_WINDOW = (1.0, 1.5, 2.0)
+
+# The trimmed run starts on the rail its code implies, but VCON and the
+# compensation node start from the table, so it still waits three loop time
+# constants. Its 64 RF cycles split into two halves of whole pulse periods at
+# every rate.
+TRIMMED_START_US = 3 * LOOP_TAU_US
+TRIMMED_WINDOW = (TRIMMED_START_US, TRIMMED_START_US + 32 * RF_PERIOD_US,
+                  TRIMMED_START_US + 64 * RF_PERIOD_US)
 
 # Devices whose mismatch draws identify the sample in both logs
 PROBES = [
@@ -28,21 +38,15 @@ DECK = """Dinrex {part}
 .include {header}
 .include {netlist}
 .param trim_code = {code}
-.param preset_vcon = 0.694
-.param preset_r144 = 1 preset_r36 = 0 preset_r18 = 0 preset_seen = 1
-.include {root}/benches/rf_source.inc
-.include {root}/spice/pfm_selector.spice
-.include {root}/spice/rectifier.spice
-.include {root}/benches/whole.inc
-.include {root}/benches/presets.inc
-iload vdd 0 100u
+.include {root}/benches/settled.inc
+{presets}iload vdd 0 100u
 .control
 set num_threads=1
 save vdd xdut.r144 xdut.r36 xdut.r18
 tran 40p {stop} 0 40p
-meas tran vdd_first avg v(vdd) from=1u to={middle}
+meas tran vdd_first avg v(vdd) from={start} to={middle}
 meas tran vdd_second avg v(vdd) from={middle} to={stop}
-meas tran rail_mean avg v(vdd) from=1u to={stop}
+meas tran rail_mean avg v(vdd) from={start} to={stop}
 let drift_mv = 1000*abs(vdd_second - vdd_first)
 echo "sample identity:"
 print {probes}
@@ -67,14 +71,38 @@ def header_at(header_text, temp, amp):
     return text
 
 
-def simulate(work, part, header, netlist, code, stop_us):
-    """Run one whole-circuit deck for stop_us and return its log."""
+def deck_text(part, header, netlist, code, window, rail_v=None):
+    """Return a whole-circuit deck measuring over window; rail_v presets the rail."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim.CODES:
+        raise ValueError(f"trim code is not one of 0 to {trim.CODES - 1}: {code!r}")
+    start, middle, stop = window
+    if not 0 < start < middle < stop:
+        raise ValueError(f"window is not in order: {window!r}")
+
+    # Preset the rail only when asked, else settled.inc takes the corner's vdd
+    presets = ""
+    if rail_v is not None:
+        if isinstance(rail_v, bool) or not isinstance(rail_v, (int, float)) or not 0.5 < rail_v < 1.5:
+            raise ValueError(f"rail preset is not a voltage near 1 V: {rail_v!r}")
+        presets = f".param preset_vdd = {rail_v:.6f}\n"
+
+    return DECK.format(part=part, header=header, netlist=netlist, code=code, root=ROOT,
+                       probes=" ".join(PROBES), presets=presets, start=f"{start:.6g}u",
+                       middle=f"{middle:.6g}u", stop=f"{stop:.6g}u")
+
+
+def trimmed_start(reading_v):
+    """Return the code for a code-16 reading and the rail that the code implies."""
+    code = trim.pick_code(reading_v)
+    return code, trim.setting(reading_v, code)
+
+
+def simulate(work, part, header, netlist, code, window, rail_v=None):
+    """Run one whole-circuit deck and return its log."""
     deck = work / f"{part}.sp"
     log = work / f"{part}.log"
-    deck.write_text(DECK.format(part=part, header=header, netlist=netlist, code=code,
-                                root=ROOT, probes=" ".join(PROBES),
-                                stop=f"{stop_us}u", middle=f"{(1 + stop_us) / 2}u"))
-    print(f"dc_trim: running {part} at code {code}", flush=True)
+    deck.write_text(deck_text(part, header, netlist, code, window, rail_v))
+    print(f"dc_trim: running {part} at code {code} to {window[2]:.3f} us", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -110,15 +138,19 @@ def main():
     # Read the untrimmed rail at 27 C and 1.45 V
     reading_header = work / "header_reading.spice"
     reading_header.write_text(header_at(header_path.read_text(), READING_TEMP, READING_AMP))
-    reading_log = simulate(work, "reading", reading_header, netlist, trim.CENTRE_CODE, 2)
+    reading_log = simulate(work, "reading", reading_header, netlist, trim.CENTRE_CODE, READING_WINDOW)
     reading_v = reading_of(reading_log, "reading")
 
-    # Pick the code
-    code = trim.pick_code(reading_v)
-    print(f"dc_trim: {corner} reading {reading_v:.4f} V at code 16 gives code {code}")
+    # Pick the code and the rail it implies
+    try:
+        code, rail_v = trimmed_start(reading_v)
+    except ValueError as error:
+        raise SystemExit(f"dc_trim: no code for the reading ({error})") from None
+    print(f"dc_trim: {corner} reading {reading_v:.4f} V at code 16 gives code {code}, "
+          f"rail preset {rail_v:.4f} V")
 
     # Continue the same sample at the corner with that code
-    trimmed_log = simulate(work, "trimmed", header_path, netlist, code, 1.5)
+    trimmed_log = simulate(work, "trimmed", header_path, netlist, code, TRIMMED_WINDOW, rail_v)
     trimmed_v = reading_of(trimmed_log, "trimmed run")
 
     first, second = identity(reading_log), identity(trimmed_log)

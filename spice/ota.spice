@@ -15,8 +15,8 @@ XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58
 * Mirror load. A pfet_01v8 longer than 0.2 um has too high a threshold to keep
 * the pair saturated at 0.97 V, and a shorter one loses output resistance, so
 * eight narrow fingers of 0.2 um are used.
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compensation: pole at the output, zero near a fifth of crossover
 XRC out comp vss sky130_fd_pr__res_high_po w=0.35 l=800

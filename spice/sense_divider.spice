@@ -13,11 +13,11 @@ XR4 n4 n5 vss sky130_fd_pr__res_high_po w=1 l=171.14
 
 * Segment shorts. Their on resistance adds to the upper leg, so each is sized
 * for about 0.3 kOhm at ss and 0 C, where the drive is 0.2 V over threshold.
-XS0 vdd t0 n1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS1 n1 t1 n2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS2 n2 t2 n3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS3 n3 t3 n4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS4 n4 t4 n5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS0 vdd t0 n1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS1 n1 t1 n2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2 n2 t2 n3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3 n3 t3 n4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS4 n4 t4 n5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Fixed legs, 144 kOhm above sen and 320 kOhm below. The lower leg is 20 kOhm
 * over the 300 kOhm of an ideal 0.6 ratio, which cancels the OTA's
