@@ -56,10 +56,11 @@ let open_diff = v(openp) - v(openn)
 meas tran rf_open_v max open_diff from=1.9u to=2u
 let rf_open_error_pct = 100*abs(rf_open_v/amp_set - 1)
 meas tran wake_avg avg v(xdut.wake) from=1u to=2u
+meas tran vcon_v avg v(xdut.vcon) from=1.5u to=2u
 let rate_mhz = 144*wake_avg/vrail
 
 * The open amplitude does not depend on the rectifier, so it is always printed
-print rf_open_v rf_open_error_pct
+print rf_open_v rf_open_error_pct vcon_v
 echo "window drift $&drift_mv mV, rate bits swing $&swing V"
 if rate_changed
   echo "regulate: the pulse rate changed inside the window, so no figure is printed"

@@ -1,11 +1,11 @@
 * Settled whole-circuit state at 100 uA
 
 * Presets for each corner: VCON, then the rate register and seen, each 0 or 1
-.param tt_vcon           = 0.694  tt_r144           = 1  tt_r36           = 0  tt_r18           = 0  tt_seen           = 1
-.param ss_0c_rf1v3_vcon  = 0.694  ss_0c_rf1v3_r144  = 1  ss_0c_rf1v3_r36  = 0  ss_0c_rf1v3_r18  = 0  ss_0c_rf1v3_seen  = 1
-.param ss_0c_rf1v6_vcon  = 0.694  ss_0c_rf1v6_r144  = 1  ss_0c_rf1v6_r36  = 0  ss_0c_rf1v6_r18  = 0  ss_0c_rf1v6_seen  = 1
-.param ff_70c_rf1v3_vcon = 0.694  ff_70c_rf1v3_r144 = 1  ff_70c_rf1v3_r36 = 0  ff_70c_rf1v3_r18 = 0  ff_70c_rf1v3_seen = 1
-.param ff_70c_rf1v6_vcon = 0.694  ff_70c_rf1v6_r144 = 1  ff_70c_rf1v6_r36 = 0  ff_70c_rf1v6_r18 = 0  ff_70c_rf1v6_seen = 1
+.param tt_vcon           = 0.664   tt_r144           = 1  tt_r36           = 0  tt_r18           = 0  tt_seen           = 1
+.param ss_0c_rf1v3_vcon  = 0.110   ss_0c_rf1v3_r144  = 1  ss_0c_rf1v3_r36  = 0  ss_0c_rf1v3_r18  = 0  ss_0c_rf1v3_seen  = 1
+.param ss_0c_rf1v6_vcon  = 0.764   ss_0c_rf1v6_r144  = 1  ss_0c_rf1v6_r36  = 0  ss_0c_rf1v6_r18  = 0  ss_0c_rf1v6_seen  = 1
+.param ff_70c_rf1v3_vcon = 0.313   ff_70c_rf1v3_r144 = 1  ff_70c_rf1v3_r36 = 0  ff_70c_rf1v3_r18 = 0  ff_70c_rf1v3_seen = 1
+.param ff_70c_rf1v6_vcon = 0.622   ff_70c_rf1v6_r144 = 1  ff_70c_rf1v6_r36 = 0  ff_70c_rf1v6_r18 = 0  ff_70c_rf1v6_seen = 1
 
 * Pick the corner
 * The temperature cannot be read here, because numparam does not know temper,

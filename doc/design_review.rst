@@ -142,3 +142,113 @@ The first transistor cut changed the plan: a common-gate nMOS comparator, a 20 u
      - minor
      - Fixed. The trim routine and its tests use 3.5 kOhm over the 520 kOhm string at code 16.
      - tests/test_trim.py, trim bench
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as at a design review, its netlists and decks by a reviewer who had no part in it and its waveforms by rerunning the project's own decks. The findings and what became of them stand below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - D1
+     - Start-up from 0 V at tt, 1.45 V, 10 kOhm. The 1.2 MOhm from the switch gate to vss cannot hold the gate (RC near 60 ns against a 6.9 ns cycle), the switch conducts back in the low half-cycle once the rail nears the pMOS threshold, and the rail flattens at 0.43 V.
+     - serious
+     - The gate resistors are removed. A passive start-up path that is off in the low half-cycle is being designed (see E2). Open.
+     - rows startup_time and startup_peak (pending)
+   * - D2
+     - The long flag fires on every pulse of 0.34 ns or more, because the cap ramp's RC was 70 to 90 ps, so the selector can never step down.
+     - serious
+     - Fixed. The cap is an RC of about 55 kOhm and 15 fF charged from trip, and long comes from its own on-time ramp, charged only while the switch gate is low. pulse_gen prints long 0 where VCON ends the pulse early (tt, ff).
+     - pulse_gen at every corner
+   * - D3
+     - m=8 without mult=8 gives eight fingers a single finger's mismatch sigma.
+     - serious
+     - Fixed. Every m=N has mult=N beside it.
+     - dc_trim samples
+   * - D4
+     - dc_trim's trimmed run restarts from the tt presets and is judged inside the loop's settling tail.
+     - serious
+     - Fixed. The trimmed run starts from the rail that its code implies and measures from 2.4 us, three loop time constants.
+     - dc_trim, tests/test_dc_trim.py
+   * - D5
+     - Window at 1.3 V: 0.97 to 2.50 ns after the zero crossing. The first cut's turn-on path had three pfet_01v8 rising edges and took 2.8 ns at ss and 0 C.
+     - serious
+     - Fixed by the second pulse path (doc/architecture.md). trip is pulled up by the tank node itself and the switch gate falls through one nMOS stack. The switch is 40 um.
+     - window at 1.3 V (window_reverse), pulse_gen
+   * - D6
+     - At 144 MHz the drivers and the control draw about 90 uW, and the comparator's load passes about 8 uA while its node is low.
+     - moderate
+     - Partly fixed. The comparator draws no bias from the tank outside its own half-cycle. The cap charge at tt still forces 144 MHz at 100 uA, so control power and efficiency stay unmet (see E1).
+     - rows control_power and efficiency (pending)
+   * - D7
+     - control_uw leaves out the clock input (3.0 to 3.6 uW).
+     - moderate
+     - Fixed. regulate counts the charge that the clock pin draws, at the rail voltage, and prints it as clock_uw (about 2 uW at tt).
+     - regulate
+   * - D8
+     - switch_off floors the net rail current at zero, so the held-off stage's own draw hides forward leakage.
+     - moderate
+     - Fixed. The switch drain is a port of its own (out). switch_off prints the channel current alone (leak_ua, its size) and the stage's draw beside it (stage_draw_ua).
+     - switch_off, row switch_off_leak
+
+Review of the second pulse path
+-------------------------------
+
+The changed plan of the pulse path (doc/architecture.md, first version) was given with the specification to a reviewer who had no part in it. The reviewer worked cases by hand and with single-device ngspice runs. Its findings are E1 to E8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - E1
+     - tt, 100 uA, 144 MHz. The plan's own figures give 58 uW of control power against 50 uW, and about 69 uW at 1.6 V, because trip, the cap ramp and the armed nodes are charged in every cycle. 36 MHz at tt cannot be reached with the cap's 0.95 pC.
+     - serious
+     - Open. The cap and on-time ramps were shrunk and the arming pair moved to trip, which removed a crowbar current (latch 50 to about 23 uW at tt, VCON at its floor, power fixture). Control power is still above 50 uW at 144 MHz. A larger switch, so that tt runs at 36 MHz, is the remaining lever.
+     - rows control_power and efficiency (pending)
+   * - E2
+     - Start-up from 0 V. With the switches off, the rail charges only through the vmax selector, about 3 uA, so it never reaches the control's working range.
+     - serious
+     - Open. A start-up path in which each switch gate follows the opposite tank node while the rail is low is being designed.
+     - rows startup_time and startup_peak (pending)
+   * - E3
+     - ss, 0 C, 1.3 V, 24 to 79 uA. A long flag at half the cap time means a third to two fifths of the cap charge, so the selector steps down and back up.
+     - serious
+     - Partly fixed. long is now measured as the switch's own on-time through a res_high_po and MIM like the cap's, at about 40 % of the cap. The hunting range is not yet checked with a load sweep.
+     - make pfm (not run); model load_step (pending)
+   * - E4
+     - full qualified by the live wake. A wake edge inside a window sets full with no pulse, or misses a real one, and a late wake gives a runt pulse.
+     - moderate
+     - Fixed in part. wake is sampled onto armed while the node is low, and full is set only after a pulse that conducted (on-time ramp) with the VCON ramp not fired. A wake that rises after the zero crossing can still arm the first up half of an enabled period through the trip-gated pair, which may give one short pulse.
+     - window (wake every second cycle), pfm_logic
+   * - E5
+     - ff, 70 C, 1.3 V. The cap gives 0.52 pC where 0.47 pC is needed, 10 % margin.
+     - moderate
+     - Improved. The cap RC was lengthened, giving 0.54 pC at ff, 70 C and 1.3 V (window). The rail-fed control current is the larger problem (E1).
+     - regulate at ff_70c_rf1v3
+   * - E6
+     - trip rises 0.34 to 0.52 ns after the crossing, not ahead of it.
+     - minor
+     - Accepted and documented. trip rises 0.36 ns after the crossing at tt and 0.47 ns at ss, 0 C (pulse_gen trip_lag_ps). The cap is timed from trip, so the lag shifts the window but does not open the switch late.
+     - pulse_gen
+   * - E7
+     - ff, 70 C. The nMOS from the rail lifts the gate only to about 0.3 to 0.5 V, where the switch still conducts.
+     - minor
+     - Accepted. The comment now says that it stops the switch at tt and ss, and that the vmax pull-up must finish at ff.
+     - window at ff_70c
+   * - E8
+     - ff, 70 C, 1.6 V. pMOS devices on vmax with their gates at the rail leak, and the vmax selector draws from the rail in the low half-cycle.
+     - minor
+     - Open. switch_off measures the held-off stage's draw from the rail, 15.6 uA at tt, 12.6 uA of it in the vmax selector.
+     - switch_off stage_draw_ua

@@ -1,33 +1,28 @@
 * Dinrex power switch
 
-.subckt power_switch rf rfo gate vmax vdd vss
+.subckt power_switch rf rfo gate vmax out vdd vss
 
-* switch rf to vdd
-* 4 fingers of 5 um, about 240 ohm at 1.45 V. At 144 MHz a narrower switch
-* stretches the 100 uA pulse past the 0.5 ns empty threshold for the same
-* conduction loss, and halves the gate energy.
-XMswitch rf gate vdd vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* switch rf to out
+* 40 um carries about 0.65 pC in the capped pulse at ss, 0 C and 1.3 V, where
+* 144 MHz at 100 uA needs about 0.42 pC.
+XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * clamp the opposite node
-* 40 um lvt holds rfo within 55 mV at the 2 mA return current
-XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * select vmax
-* The rf side is gated from a diode at vdd less one threshold, so it conducts once rf passes vdd.
-* A plain vdd gate lets vmax trail rf by a threshold (0.6 V), and the off switch then leaks.
-* 20 um refills vmax while the off gate charges from it.
-XMselrf vmax bias rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Tie vmax to rf while the switch conducts. Its gate is the switch gate, so it
-* holds vmax up while the driver's last stage charges the gate at turn-off, and
-* it is off whenever the switch is off.
-XMboost vmax gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 4 um returns vmax to vdd in the low half-cycle
-XMselvdd vmax rf vdd vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The rf side is gated from a diode one threshold below the rail, so it
+* conducts once rf passes the rail.
+XMselrf vmax bias rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Tie vmax to rf while the switch conducts, so that the gate's charge at
+* turn-off comes from the tank. It is off whenever the switch is off.
+XMboost vmax gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Return vmax to the rail in the low half-cycle. Wider than the boost, so a
+* late pulse end cannot hold vmax on the falling node.
+XMselvdd vmax rf vdd vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias the rf selector
-* The diode matches the rf selector, so the selector carries only the sink current (0.3 uA)
-* back into rf while rf sits near 0 V.
-XMbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * four long devices in series sink about 0.3 uA
 XMsink1 bias vdd sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsink2 sink1 vdd sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -36,12 +31,34 @@ XMsink4 sink3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=
 * about 300 fF keeps rf from pumping the bias through the selector gate
 XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=10
 
-* hold the gate low with no supply
-* four 310 um segments of high_po make about 1.2 MOhm
-XRgate1 gate gate_r1 vss sky130_fd_pr__res_high_po w=0.35 l=310
-XRgate2 gate_r1 gate_r2 vss sky130_fd_pr__res_high_po w=0.35 l=310
-XRgate3 gate_r2 gate_r3 vss sky130_fd_pr__res_high_po w=0.35 l=310
-XRgate4 gate_r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=310
+* start-up path
+* While the rail is low, a second switch is gated from the opposite node, so
+* the pair rectifies like a cross-coupled stage with no help from the rail.
+* Once the rail passes about 0.9 V (0.74 V at ff and 70 C, 0.99 V at ss and
+* 0 C) its gate is tied to vmax and the path stays off until the rail falls
+* back to about 0.5 V.
+XMstart rf start_gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMstart_on start_gate enable rfo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstart_off start_gate enable vmax vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keep it off in the low half-cycle, where the rail would drain back into rf
+XMstart_low start_gate rf vmax vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* enable from the tank
+* enable is charged from rf in the high half-cycle only, and holds through
+* the low half.
+XMsupply supply rfo rf vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMenable_p enable vdd supply vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMenable_n enable rail_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* detect the rail
+* The pMOS threshold sets the level, as in the selector's rail detector. The
+* long nMOS is cut once enable falls, which latches the path off and leaves no
+* current in the detector.
+XMrail_p rail_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrail_n rail_up vdd rail_cut vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XMrail_cut rail_cut enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 18 fF keeps the rail ramp from lifting rail_up while both devices are weak
+XCrail rail_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * wire loads
 Cgate_wire gate vss 10f

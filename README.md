@@ -1,20 +1,20 @@
 # Dinrex
 
-Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural implants, designed at transistor level on SKY130. It takes the RF voltage of an on-chip coil's tank and delivers a regulated 1.0 V at 100 uA into a 1 nF cap_mim_m3_1, with no LDO. The rectifier regulates by itself: each power pMOS conducts only while its tank node is above the rail, for a pulse whose width an error amplifier sets (PWM), and a selector of static flip-flops changes how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz).
+Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural implants, designed at transistor level on SKY130. It takes the RF voltage of an on-chip coil's tank and delivers a regulated 1.0 V at 100 uA into a 1 nF cap_mim_m3_1, with no LDO. The rectifier regulates by itself: each power pMOS conducts only while its tank node is above the rail, for a pulse whose width an error amplifier sets (PWM), and a selector of static flip-flops changes how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). A common-gate comparator lets the tank node pull its own trip node up as it crosses the rail, and the switch gate falls through one nMOS stack. The pulse ends at the first of a VCON-controlled ramp and an RC cap, both discharging the latch's armed node through nMOS devices. doc/architecture.md describes the pulse path.
 
 ```
  RF source, 50 ohm         coil 23.7 nH, Q 10 (testbench)
         |                          |
  rfp ---+------+-------------------+
-        | tank |  power_switch up: pMOS rfp -> vdd, lvt clamp rfn -> vss, vmax
+        | tank |  power_switch up: pMOS rfp -> vdd (40 um), lvt clamp rfn -> vss, vmax
        === MIM |        ^ gate_up                         vdd --+-- 1 nF MIM -- load
         |      |  power_switch dn (mirror image)                |
  rfn ---+------+        ^ gate_dn                         sense_divider <- trim[4:0]
-                  gate_driver x2 (last stage on vmax)           | sen
+                  gate_driver x2 (nMOS on, vmax off)            | sen
  clk -> pfm_selector   delay_latch x2 <---- vcon <---- ota <----+
-          | wake  ^ full, long  ^ set                   ^ vref
+          | wake  ^ full, long  ^ trip, armed            ^ vref
           v       |             |
-        comparator x2 ----------+   (rf*_sense against vdd, enabled by wake)
+        delay_latch samples wake   comparator x2 (rf*_sense pulls trip up itself)
 ```
 
 ## Ports

@@ -53,6 +53,22 @@ With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all
 
 A shorter cap (ramp resistor 1 um instead of 4 um, ramp MIM 1 um instead of 1.5 um, 0.98 ns at tt in pulse_gen) was tried. It starved the loop at tt and 1.45 V: the rail fell from 0.99 to 0.96 V over the second microsecond of the regulate run, so no figure was printed. The 1.17 ns cap was restored, and the mismatch collapse stays open until the pulse path is rebuilt (design review C1 and C2).
 
+## Second pulse path
+
+The first cut's path from the comparator's trip to the switch gate took 1.1 ns at tt and 2.8 ns at ss and 0 C, so it was rebuilt around the measured device speeds (doc/architecture.md). The failures met on the way, all on the window and pulse_gen fixtures unless a run is named, were these.
+
+- A pfet_01v8 of 4 um with 1.0 V across it carries only 76 uA at tt, and about 8 uA a micron at ss and 0 C. Every step that waited for a pMOS on the rail to pull a node up (the ramp detector, the arming pair, the gate pull-up) took 0.3 to 0.6 ns at ss. The trip node is therefore pulled up by the tank node itself through a common-gate pMOS, the switch gate falls through one nMOS stack, and the ends of the pulse discharge armed through nMOS devices.
+- With the boost device gated by the switch gate, a pulse that ended after the node had fallen below the rail locked up. vmax followed the falling node through the boost, the vmax pull-up could not raise the gate, and the switch conducted back from the rail for 1.5 ns at about 1 mA. The vmax-to-rail device was widened to 32 um, and an nMOS from the rail, gated by the inverse of armed, now lifts the gate to within a threshold of the rail.
+- A cap ramp that discharged from the rail under a fixed current, detected by a pMOS inverter, varied about two to one between ss and ff. Sized for ss, it left 0.27 to 0.33 pC a pulse at ff, 70 C and 1.3 V, below the 0.42 pC that 144 MHz needs. The cap is now an RC charged from trip and detected by an nMOS threshold.
+- With the VCON ramp started by trip, the shortest pulse was the latch's own delay, about 0.3 ns at tt, which still carried 0.6 pC. At 144 MHz that is more than 100 uA needs, and at 36 MHz the cap carries less, so no rate could regulate. The VCON ramp now starts when the node passes an nMOS threshold, ahead of the trip, so a high VCON ends the pulse before it begins. The charge then runs from the cap down to zero at tt and ff (pulse_gen). At ss and 0 C the ramp's detector is still too slow to go below about 0.3 pC at 1.3 V.
+- Arming through two pMOS devices gated by wake and trip took more than 3 ns at ss and 0 C. wake is now sampled onto armed by an nMOS gated by the opposite tank node, which is high while this node is low.
+- Gating the arming pair by the tank node instead of trip let it switch on while the end devices still held armed low, a crowbar of about 12 uW at tt. It is gated by trip.
+- The long and full flags first kept their state when VCON ended the pulse before the trip, because they were cleared only by an armed trip. They are also cleared when done is already high at the trip.
+
+## Power at 144 MHz
+
+At 144 MHz the comparators take about 20 uW from the sense pins (the trip nodes, charged from the tank in every cycle) and the latches 23 to 50 uW from the rail, depending on how often the VCON ramp fires (power fixture at tt, 1.3 to 1.6 V). With the selector, OTA, divider and clock, control power is above the 50 uW limit. The largest single term was the armed node, about 100 fF toggled twice a cycle, which was cut to about 60 fF. The held-off power stage draws 15.6 uA from the rail at tt (switch_off), 12.6 uA of it in the vmax selectors, whose vmax dips below the rail while the node falls.
+
 ## Simulation time
 
 The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us whole-circuit run at a 40 ps maximum step takes about 26,000 time points a microsecond and about 8 CPU-minutes on one thread of this machine (regulate at tt, run by hand), against the 5 budgeted in design review R11. A 100 ps maximum step cut the time points by 40 % but added rejected steps, and saved only about 5 % of the time. Without `set num_threads=1` ngspice spread one run over about four threads and took several times the CPU for little gain, so the configuration sets it.
