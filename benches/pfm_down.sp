@@ -10,7 +10,7 @@ iload vdd 0 100u
 
 .control
 save vdd xdut.vcon xdut.r144 xdut.r36 xdut.r18
-tran 40p 3u 0 40p
+tran 50p 3u 0 50p
 
 * Rate at the end, and the first change of rate
 meas tran r144_end avg v(xdut.r144) from=2.9u to=3u

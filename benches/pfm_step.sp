@@ -11,7 +11,7 @@ iload vdd 0 pwl(0 8u 1.5u 8u 1.51u 80u)
 
 .control
 save vdd xdut.vcon xdut.r144 xdut.r36 xdut.r18
-tran 40p 3.5u 0 40p
+tran 50p 3.5u 0 50p
 
 * Rail before and after the step, and the rate reached
 meas tran vdd_before avg v(vdd) from=1u to=1.5u

@@ -9,7 +9,7 @@ iload vdd 0 100u
 .control
 save vdd vdd_ctl tankp tankn openp openn xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18
 + vpin_p#branch vpin_n#branch vsense_p#branch vsense_n#branch vctl#branch vclk#branch
-tran 40p 2u 0 40p
+tran 50p 2u 0 50p
 
 * Check the window is settled and at one rate
 meas tran vdd_first avg v(vdd) from=1u to=1.5u

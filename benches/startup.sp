@@ -10,7 +10,7 @@ rload vdd 0 10k
 
 .control
 save vdd xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18
-tran 40p 6u 0 40p uic
+tran 50p 6u 0 50p uic
 
 * Final level and the last excursion outside 20 mV of it
 meas tran final_v avg v(vdd) from=5.5u to=6u

@@ -43,7 +43,7 @@ DECK = """Dinrex {part}
 .control
 set num_threads=1
 save vdd xdut.r144 xdut.r36 xdut.r18
-tran 40p {stop} 0 40p
+tran 50p {stop} 0 50p
 meas tran vdd_first avg v(vdd) from={start} to={middle}
 meas tran vdd_second avg v(vdd) from={middle} to={stop}
 meas tran rail_mean avg v(vdd) from={start} to={stop}

@@ -32,26 +32,29 @@ XCcap cramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XMcreset cramp rfo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * armed
-* wake is sampled onto armed while the node is low. The opposite node gates the
-* sampling nMOS with up to 1.6 V, which brings armed to about 0.6 V within a
-* few hundred picoseconds even at ss and 0 C, and the pMOS pair finishes the
-* level before the trip. Once armed, the pulse runs to one of its two ends even
-* if wake falls. A local copy of wake feeds the sampling device, because
-* armed's charge would otherwise pull the selector's wake node down. The pair is gated by trip rather than by the node, so it never
-* fights the end devices while they still hold armed low.
+* wake is sampled onto armed while the node is low, through an nMOS gated by
+* the opposite node with up to 1.6 V, which brings armed to about 0.6 V within
+* a few hundred picoseconds even at ss and 0 C. A pMOS pair gated by the
+* inverse of wake and by trip finishes the level before the trip. The pair is
+* gated by trip rather than by the node, so it never fights the end devices
+* while they still hold armed low. Once armed, the pulse runs to one of its
+* two ends even if wake falls. A local copy of wake feeds the sampling device,
+* because armed's charge would otherwise pull the selector's wake node down.
 XMwaken wake_b wake vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMwakep wake_b wake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwakebn wake_buf wake_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwakebp wake_buf wake_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsample wake_buf rfo armed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMarm1 arm1 wake_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMarm2 armed trip arm1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMwakebn wake_buf wake_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwakebp wake_buf wake_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsample wake_buf rfo armed vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end at the first of VCON and the cap
 XMendv armed done vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMendc armed cramp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMabn armed_b armed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMabp armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* end seen, for the flags
+XMendn ended armed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMendp ended armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * flag inputs
 XMvokn vok done vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,7 +66,7 @@ XMvokp vok done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * whose pulse VCON ended before the trip.
 XMfs1 full_b lramp fs1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfs2 fs1 vok fs2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfs3 fs2 armed_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfs3 fs2 ended vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfc1 full trip fc1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfc2 fc1 armed fc2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfc4 fc1 done fc2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,7 +17,7 @@ spec.loader.exec_module(dc_trim)
 
 def window_of(deck):
     """Return the tran stop and the measured window's start in us."""
-    stop = float(re.search(r"(?m)^tran 40p (\S+)u ", deck)[1])
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)u ", deck)[1])
     start = float(re.search(r"(?m)^meas tran rail_mean avg v\(vdd\) from=(\S+)u ", deck)[1])
     return start, stop
 

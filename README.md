@@ -32,27 +32,37 @@ Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural im
 
 ## Results
 
-The figures below come from one `signoff run signoff/rectifier.toml` of commit a56fb11 in a clean clone, made with `.ci/run` (CI run), except where a row names a `signoff sim` run made by hand. All are schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from `signoff sim signoff/rectifier.toml BENCH --corner CORNER --at amp=AMP` runs made by hand on the second pulse path with a 40 ps step, one run for each corner named. The rows at 1.3 V come from the runs before the latch's wake buffer was added, which sagged the same way. All are schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| regulation_typical | at most 20 mV | 3.87 mV | tt, 1.45 V | met |
-| regulation | at most 50 mV | 3.87 mV at tt; no figure elsewhere (the rail still moves by 1.9 to 46 mV between the window's halves) | every corner | unmet |
-| ripple | at most 15 mV | 1.38 mV at tt; no figure elsewhere | every corner | unmet |
-| ripple_stretch | at most 5.2 mV | 1.38 mV at tt | every corner | stretch |
-| efficiency | at least 40 % | 34.0 % at 1.45 V; no figure at 1.3 V (the rail collapses to 0.75 V) | tt | unmet |
-| control_power | at most 50 uW | 53.0 uW at 1.45 V | tt | unmet |
+| regulation_typical | at most 20 mV | 5.3 mV (regulate) | tt, 1.45 V | met |
+| regulation | at most 50 mV | 5.3 mV at tt, 6.4 mV at ss, 0 C and 1.6 V, 15.4 mV at ff, 70 C and 1.6 V; the rail sags to 0.94 V at ff, 70 C and 1.3 V and collapses at ss, 0 C and 1.3 V | every corner | unmet |
+| ripple | at most 15 mV | 0.9 to 2.6 mV where regulate prints a figure | every corner | unmet |
+| ripple_stretch | at most 5.2 mV | 0.9 to 2.6 mV | every corner | stretch |
+| efficiency | at least 40 % | 35.8 % at 1.3 V (rail 36 mV low), 28.0 % at 1.45 V, 26.9 % at 1.6 V | tt | unmet |
+| control_power | at most 50 uW | 61 uW at 1.3 V, 106 uW at 1.45 V, 104 uW at 1.6 V | tt | unmet |
 | trim_corrects_high | at least 8 % | 11.2 to 11.9 % | every corner | met |
 | trim_corrects_low | at least 8 % | 8.9 to 9.1 % | every corner | met |
 | trim_step | at most 10 mV | 6.9 to 7.3 mV | every corner | met |
-| dc_trimmed | at most 20 mV | no figure: with mismatch the rail collapses in most samples | every corner, 3 samples | unmet |
-| window_reverse | at most 5 % | 152.8 % (`signoff sim ... window --corner tt --at amp=1.3`) | amp 1.3 V | unmet |
-| switch_off_leak | at most 1 uA | 0 uA (the held-off stage draws 2.6 to 5.5 uA from the rail) | every corner | met |
+| dc_trimmed | at most 20 mV | not measured by hand; the untrimmed rail does not regulate at 1.3 V | every corner, 3 samples | unmet |
+| window_reverse | at most 5 % | 0.6 to 1.6 % (window) | amp 1.3 V, every corner | met |
+| switch_off_leak | at most 1 uA | 0.0005 to 0.17 uA of channel current; the held-off stage draws 16 to 18 uA from the rail | every corner | met |
 | rf_scaling | at most 0.5 % | 0.04 % or less | every corner | met |
-| pfm_logic | 0 failures | 0 | every corner | met |
-| startup_time, startup_peak | at most 10 us, at most 1.1 V | no figure: from a discharged rail the rail stops between 0.20 and 0.58 V (0.47 V at tt) | every corner | unmet |
+| pfm_logic | 0 failures | 0 (selector unchanged) | every corner | met |
+| startup_time, startup_peak | at most 10 us, at most 1.1 V | no figure: the switches are off with the rail discharged, and no start-up path is built yet | every corner | unmet |
 
-At tt the selector holds 144 MHz at 100 uA, with VCON near 0.69 V and about 0.7 ns pulses. The OTA gives 27 to 28 dB at every corner (`signoff sim ... ota`). The model rows (load_step, loop_stability, model_agreement) and the logic rows have no bench yet. The CI run took 80 minutes on 8 cores and ended `SIGNOFF OPEN`, with every failing row in `signoff/pending`.
+At every corner the selector holds 144 MHz at 100 uA. The capped pulse carries about 0.62 pC at tt, 0.53 pC at ff, 70 C and 0.55 pC at ss, 0 C, all at 1.3 V (window), and VCON sets the charge from there down to zero at tt and ff (pulse_gen). The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) and the logic rows have no bench yet.
+
+### Power at 144 MHz, tt
+
+| Block | Power | Source |
+|---|---|---|
+| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V |
+| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V |
+| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V) less the two rows above |
+| Gate drivers, from the rail | 2.8 uW | power fixture |
+| Held-off power stages, from the rail | 16 to 18 uW | switch_off |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -75,12 +85,12 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 | Folder | Content |
 |---|---|
 | spice/ | One subcircuit a block, and the top level `rectifier.spice` |
-| benches/ | ngspice testbenches and the RF drive, clock and load fixture |
+| benches/ | ngspice testbenches, the RF drive, clock and load fixture, and the settled state of each corner (settled.inc) |
 | dinrex/ | Trim routine |
 | scripts/ | The trim command bench (`dc_trim.py`) |
 | signoff/ | The signoff configuration, its locked limits and the pending list |
 | tests/ | Unit tests |
-| doc/ | Design review, design notes |
+| doc/ | Architecture of the pulse path, design review, design notes |
 
 ## Reference
 

@@ -63,6 +63,8 @@ The first cut's path from the comparator's trip to the switch gate took 1.1 ns a
 - With the VCON ramp started by trip, the shortest pulse was the latch's own delay, about 0.3 ns at tt, which still carried 0.6 pC. At 144 MHz that is more than 100 uA needs, and at 36 MHz the cap carries less, so no rate could regulate. The VCON ramp now starts when the node passes an nMOS threshold, ahead of the trip, so a high VCON ends the pulse before it begins. The charge then runs from the cap down to zero at tt and ff (pulse_gen). At ss and 0 C the ramp's detector is still too slow to go below about 0.3 pC at 1.3 V.
 - Arming through two pMOS devices gated by wake and trip took more than 3 ns at ss and 0 C. wake is now sampled onto armed by an nMOS gated by the opposite tank node, which is high while this node is low.
 - Gating the arming pair by the tank node instead of trip let it switch on while the end devices still held armed low, a crowbar of about 12 uW at tt. It is gated by trip.
+- With the sampling nMOS fed straight from the selector's wake node, armed's charge pulled wake down by about 30 % in every half-cycle (regulate at tt printed a wake average of 0.71 of the rail at 144 MHz), and at ss and 0 C the sampled armed level fell so low that the rail collapsed. A local buffer of wake in each latch now feeds the sampling device.
+- To stop a late wake from arming the up half (design review E4), the trip-gated pair was replaced by a keeper that completes armed once it passes its own inverter's threshold. At ss and 0 C the sampled level (about 0.55 V) sits at the lvt threshold, so either the keeper never fired and no pulse followed, or, with a skewed inverter, armed_b could not return high and the keeper armed idle cycles. The trip-gated pair was kept, and the late-wake case stays open (pending rates_36_18).
 - The long and full flags first kept their state when VCON ended the pulse before the trip, because they were cleared only by an armed trip. They are also cleared when done is already high at the trip.
 
 ## Power at 144 MHz
