@@ -175,7 +175,7 @@ The first whole circuit was read as at a design review, its netlists and decks b
    * - D4
      - dc_trim's trimmed run restarts from the tt presets and is judged inside the loop's settling tail.
      - serious
-     - Fixed. The trimmed run starts from the rail that its code implies and measures from 2.4 us, three loop time constants.
+     - Fixed. The trimmed run starts from the rail that its code implies, the reading from the tt row's VCON, and both wait three loop time constants (0.9 us, from a 0.3 us tail measured on the second pulse path) before 64 RF cycles are measured.
      - dc_trim, tests/test_dc_trim.py
    * - D5
      - Window at 1.3 V: 0.97 to 2.50 ns after the zero crossing. The first cut's turn-on path had three pfet_01v8 rising edges and took 2.8 ns at ss and 0 C.

@@ -16,17 +16,15 @@ READING_TEMP = 27
 READING_AMP = 1.45
 
 # Measurement windows in us from the presets, as (start, middle, stop)
+# The loop's slow tail decays with about 0.3 us (whole circuit at tt, VCON
+# preset 60 mV from its settled value). Both runs start from presets and
+# still wait three such time constants. Their 64 RF cycles split into two
+# halves of whole pulse periods at every rate.
 RF_PERIOD_US = 1 / 144
-LOOP_TAU_US = 0.8
-READING_WINDOW = (1.0, 1.5, 2.0)
-
-# The trimmed run starts on the rail its code implies, but VCON and the
-# compensation node start from the table, so it still waits three loop time
-# constants. Its 64 RF cycles split into two halves of whole pulse periods at
-# every rate.
-TRIMMED_START_US = 3 * LOOP_TAU_US
-TRIMMED_WINDOW = (TRIMMED_START_US, TRIMMED_START_US + 32 * RF_PERIOD_US,
-                  TRIMMED_START_US + 64 * RF_PERIOD_US)
+LOOP_TAU_US = 0.3
+WAIT_US = 3 * LOOP_TAU_US
+READING_WINDOW = (WAIT_US, WAIT_US + 32 * RF_PERIOD_US, WAIT_US + 64 * RF_PERIOD_US)
+TRIMMED_WINDOW = READING_WINDOW
 
 # Devices whose mismatch draws identify the sample in both logs
 PROBES = [
@@ -79,9 +77,12 @@ def deck_text(part, header, netlist, code, window, rail_v=None):
     if not 0 < start < middle < stop:
         raise ValueError(f"window is not in order: {window!r}")
 
-    # Preset the rail only when asked, else settled.inc takes the corner's vdd
+    # Preset the rail only when asked, else settled.inc takes the corner's vdd.
+    # The reading runs at 27 C and 1.45 V, so its VCON starts from the tt row.
     presets = ""
-    if rail_v is not None:
+    if rail_v is None:
+        presets = ".param preset_vcon = {tt_vcon}\n"
+    else:
         if isinstance(rail_v, bool) or not isinstance(rail_v, (int, float)) or not 0.5 < rail_v < 1.5:
             raise ValueError(f"rail preset is not a voltage near 1 V: {rail_v!r}")
         presets = f".param preset_vdd = {rail_v:.6f}\n"

@@ -3,8 +3,9 @@
 .subckt power_switch rf rfo gate vmax out vdd vss
 
 * switch rf to out
-* 40 um carries about 0.65 pC in the capped pulse at ss, 0 C and 1.3 V, where
-* 144 MHz at 100 uA needs about 0.42 pC.
+* 40 um carries about 0.55 pC in the capped pulse at ss, 0 C and 1.3 V. A
+* wider switch carries more but slows the gate at ss, where the turn-off sets
+* the cap.
 XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * clamp the opposite node

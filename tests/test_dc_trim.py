@@ -50,17 +50,20 @@ def test_trimmed_deck_carries_the_preset():
 def test_reading_deck_keeps_corner_rail():
     print("reading deck at code 16")
     deck = dc_trim.deck_text("reading", "header.spice", "cells.spice", 16, dc_trim.READING_WINDOW)
-    assert "preset_" not in deck
-    assert window_of(deck) == (1.0, 2.0)
+    assert "preset_vdd" not in deck
+    assert re.search(r"(?m)^\.param preset_vcon = \{tt_vcon\}$", deck)
+    assert deck.index("benches/settled.inc") < deck.index("preset_vcon")
+    assert window_of(deck) == pytest.approx((0.9, 0.9 + 64 / 144), abs=1e-4)
 
 
 def test_trimmed_window_after_three_time_constants():
     print("trimmed window")
     deck = dc_trim.deck_text("trimmed", "header.spice", "cells.spice", 16, dc_trim.TRIMMED_WINDOW, 1.0)
     start, stop = window_of(deck)
-    assert start >= 2.4 - 1e-9
+    assert dc_trim.LOOP_TAU_US == pytest.approx(0.3)
+    assert start == pytest.approx(0.9)
     assert (stop - start) * 144 == pytest.approx(64, abs=1e-3)
-    assert stop < 3.0
+    assert stop < 1.4
 
 
 @pytest.mark.parametrize("rail_v", [math.nan, math.inf, "1.0", True, 0.0, -1.0, 2.0])

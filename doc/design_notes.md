@@ -75,6 +75,10 @@ At 144 MHz the comparators take about 20 uW from the sense pins (the trip nodes,
 
 The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us whole-circuit run at a 40 ps maximum step takes about 26,000 time points a microsecond and about 8 CPU-minutes on one thread of this machine (regulate at tt, run by hand), against the 5 budgeted in design review R11. A 100 ps maximum step cut the time points by 40 % but added rejected steps, and saved only about 5 % of the time. Without `set num_threads=1` ngspice spread one run over about four threads and took several times the CPU for little gain, so the configuration sets it.
 
+## Loop settling and run length
+
+In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the rail dipped to 0.972 V at 0.2 us and recovered with a tail of about 0.3 us, reaching its settled level near 0.95 us (scratch run of the regulate fixture, 50 ps step). dc_trim's reading and trimmed runs therefore wait 0.9 us, three such time constants, and measure the next 64 RF cycles, which brought each sample from 4.84 us of simulation to 2.69 us. A 2 us whole-circuit run of the second pulse path takes about 15 CPU-minutes at a 50 ps step (CI run of commit 8d82575, dc_trim readings at tt), against 8 to 12 for the first cut at 40 ps.
+
 ## Start-up
 
 From a discharged rail with 10 kOhm the rail stops between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11). That is below the rail detector's release (0.73 V at tt), so the selector is still forced to 144 MHz with wake high, and the switches are held by their gate resistors. The cause is not traced yet. The passive path through the held-on switches and the drivers' and comparators' draw at 0.5 V both need checking. The first start-up deck printed the peak of this unsettled rail as its peak figure, which passed startup_peak by mistake. The deck now prints the peak only for a rail that has settled.
