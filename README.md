@@ -45,7 +45,7 @@ The figures below come from `signoff sim signoff/rectifier.toml BENCH --corner C
 | trim_corrects_high | at least 8 % | 11.2 to 11.9 % | every corner | met |
 | trim_corrects_low | at least 8 % | 8.9 to 9.1 % | every corner | met |
 | trim_step | at most 10 mV | 6.9 to 7.3 mV | every corner | met |
-| dc_trimmed | at most 20 mV | not measured by hand; the untrimmed rail does not regulate at 1.3 V | every corner, 3 samples | unmet |
+| dc_trimmed | at most 20 mV | 0.5 to 2.1 mV after trim at tt, from 1.9 to 6.6 mV untrimmed (CI run of 81b943f); the untrimmed rail does not regulate at 1.3 V | every corner, 3 samples | unmet |
 | window_reverse | at most 5 % | 0.6 to 1.6 % (window) | amp 1.3 V, every corner | met |
 | switch_off_leak | at most 1 uA | 0.0005 to 0.17 uA of channel current; the held-off stage draws 16 to 18 uA from the rail | every corner | met |
 | rf_scaling | at most 0.5 % | 0.04 % or less | every corner | met |

@@ -77,7 +77,16 @@ The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us
 
 ## Loop settling and run length
 
-In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the rail dipped to 0.972 V at 0.2 us and recovered with a tail of about 0.3 us, reaching its settled level near 0.95 us (scratch run of the regulate fixture, 50 ps step). dc_trim's reading and trimmed runs therefore wait 0.9 us, three such time constants, and measure the next 64 RF cycles, which brought each sample from 4.84 us of simulation to 2.69 us. A 2 us whole-circuit run of the second pulse path takes about 15 CPU-minutes at a 50 ps step (CI run of commit 8d82575, dc_trim readings at tt), against 8 to 12 for the first cut at 40 ps.
+In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the rail dipped to 0.972 V at 0.2 us and recovered with a tail of about 0.3 us, reaching its settled level near 0.95 us (scratch run of the regulate fixture, 50 ps step). dc_trim's reading and trimmed runs therefore wait 0.9 us, three such time constants, and measure the next 64 RF cycles, which brought each sample from 4.84 us of simulation to 2.69 us. In the CI run of commit 81b943f (started on this 8-core machine with two other single-threaded jobs beside it, so wall time is about 1.25 times CPU time) the benches took:
+
+| Bench | Runs | Wall time a run |
+|---|---|---|
+| regulate (2 us) | 7 | 15 to 17 minutes |
+| dc_trim (reading and trimmed run, 1.34 us each) | 15 | 22 minutes |
+| startup (6 us) | 5 | not reached before this record was written |
+| window, switch_off, trim, ota, pulse_gen | 5 each | under 1 minute |
+
+That puts CI near 570 CPU-minutes, about 75 minutes on 8 free cores, against the aim of 60 minutes and 240 CPU-minutes.
 
 ## Start-up
 
