@@ -1,11 +1,12 @@
 # Dinrex regulating rectifier
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test signoff check regulate pfm clean
+.PHONY: setup test layout signoff check regulate pfm clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -19,8 +20,12 @@ $(VENV)/ready:
 test: setup
 	$(VENV)/bin/python -m pytest -v tests
 
+# Core blocks as GDS
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
+
 # Every configuration through signoff
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -35,9 +40,7 @@ regulate: setup
 
 # PFM stepping on the whole circuit, outside CI
 pfm: setup
-	$(SIM) pfm_down --corner tt
-	$(SIM) pfm_step --corner tt
-	$(SIM) pfm_step --corner ss_0c_rf1v3
+	$(SIM) pfm_down pfm_step --corner tt,ss_0c_rf1v3
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 vref vrefin 0 0.6
 rref vrefin inn 10k
 vin inp 0 dc 0.6 ac 1
-xota inp inn out vdd 0 ota
+xota inp inn out vdd vdd 0 ota
 
 * both latches' starving gates
 cload out 0 6f

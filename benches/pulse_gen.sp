@@ -14,8 +14,8 @@ vswitch out_up vdd 0
 * tank and both halves, awake in every cycle
 xsrc rfp rfn rf_source
 xtank rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mult=28
-xsw_up rfp rfn gate_up vmax_up out_up vdd 0 power_switch
-xsw_dn rfn rfp gate_dn vmax_dn vdd vdd 0 power_switch
+xsw_up rfp rfn gate_up vmax_up out_up started_up vdd 0 power_switch
+xsw_dn rfn rfp gate_dn vmax_dn vdd started_dn vdd 0 power_switch
 xdrv_up trip_up armed_up gate_up vmax_up vdd 0 gate_driver
 xdrv_dn trip_dn armed_dn gate_dn vmax_dn vdd 0 gate_driver
 xcmp_up rfp rfn vmax_up trip_up vdd 0 comparator

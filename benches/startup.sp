@@ -9,23 +9,50 @@ Dinrex start-up from a discharged rail
 rload vdd 0 10k
 
 .control
-save vdd xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18
+save vdd xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18 xdut.xsw_up.enable xdut.xsw_dn.enable
+echo "startup: tran from 0 V to 6 us"
 tran 50p 6u 0 50p uic
 
-* Final level and the last excursion outside 20 mV of it
+* Final level and peak
+* A failed meas keeps the value it had, so each one starts from a value that
+* no run can give.
+let final_v = -1
+let rail_peak = -1
 meas tran final_v avg v(vdd) from=5.5u to=6u
 meas tran rail_peak max v(vdd)
+
+* Last excursion outside 20 mV of the final level
 let outside = abs(v(vdd) - final_v) gt 0.02
 let settle_us = 1e6*vecmax(time*outside)
-echo "start-up: final rail $&final_v V, last excursion at $&settle_us us"
-if settle_us gt 5.5
-  echo "startup: the rail has not settled within 6 us, so no figure is printed"
+
+* Last time either start-up path was enabled
+let start_on = (v(xdut.xsw_up.enable) gt 0.3) + (v(xdut.xsw_dn.enable) gt 0.3)
+let handover_us = 1e6*vecmax(time*(start_on gt 0))
+
+* Report the rail each microsecond
+let step = 1
+while step le 6
+  let at_time = step*1e-6
+  let window = (time ge at_time - 20n) & (time le at_time)
+  let rail_now = vecmax(v(vdd)*window)
+  let paths_now = vecmax(start_on*window)
+  echo "startup: $&step us, rail $&rail_now V, $&paths_now start-up paths enabled"
+  let step = step + 1
+end
+echo "startup: final rail $&final_v V, peak $&rail_peak V, start-up path off after $&handover_us us, last excursion at $&settle_us us"
+
+if final_v lt 0 | rail_peak lt 0
+  echo "startup: no figure, the final level or the peak was not measured"
 else
-  if abs(final_v - 1.0) gt 0.05
-    echo "startup: the rail settled away from its setting, so no figure is printed"
+  if settle_us gt 5.5
+    echo "startup: no figure, the rail has not settled within 20 mV by 5.5 us"
   else
-    let peak_v = rail_peak
-    print settle_us peak_v
+    if abs(final_v - 1.0) gt 0.05
+      echo "startup: no figure, the rail settled more than 50 mV away from 1.0 V"
+    else
+      let peak_v = rail_peak
+      print settle_us peak_v
+    end
   end
 end
 .endc

@@ -14,8 +14,8 @@ vvdd vdd 0 {vdd}
 vchannel out vdd 0
 
 * both halves, never armed
-xsw_up rfp rfn gate_up vmax_up out vdd 0 power_switch
-xsw_dn rfn rfp gate_dn vmax_dn out vdd 0 power_switch
+xsw_up rfp rfn gate_up vmax_up out started_up vdd 0 power_switch
+xsw_dn rfn rfp gate_dn vmax_dn out started_dn vdd 0 power_switch
 xdrv_up trip_up hold gate_up vmax_up vdd 0 gate_driver
 xdrv_dn trip_dn hold gate_dn vmax_dn vdd 0 gate_driver
 xcmp_up rfp rfn vmax_up trip_up vdd 0 comparator

@@ -13,7 +13,7 @@ xdiv vdd sen t0 t1 t2 t3 t4 0 sense_divider
 
 * OTA input as the load on sen
 vref vref 0 0.6
-xota sen vref vcon vdd 0 ota
+xota sen vref vcon vdd vdd 0 ota
 
 .control
 let setting = vector(32)

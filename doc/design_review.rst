@@ -160,8 +160,8 @@ The first whole circuit was read as at a design review, its netlists and decks b
    * - D1
      - Start-up from 0 V at tt, 1.45 V, 10 kOhm. The 1.2 MOhm from the switch gate to vss cannot hold the gate (RC near 60 ns against a 6.9 ns cycle), the switch conducts back in the low half-cycle once the rail nears the pMOS threshold, and the rail flattens at 0.43 V.
      - serious
-     - The gate resistors are removed. A passive start-up path that is off in the low half-cycle is being designed (see E2). Open.
-     - rows startup_time and startup_peak (pending)
+     - Fixed. The gate resistors are removed. A start-up switch of 60 um in each half is gated from the opposite node until the rail detector fires, and the OTA holds VCON at the rail until then (see F1 to F10). The rail settles in 2.4 to 3.1 us with a peak of 0.999 to 1.0995 V at ss, 0 C (1.3 and 1.6 V) in schematic startup runs.
+     - startup at every corner, rows startup_time and startup_peak
    * - D2
      - The long flag fires on every pulse of 0.34 ns or more, because the cap ramp's RC was 70 to 90 ps, so the selector can never step down.
      - serious
@@ -220,8 +220,8 @@ The changed plan of the pulse path (doc/architecture.md, first version) was give
    * - E2
      - Start-up from 0 V. With the switches off, the rail charges only through the vmax selector, about 3 uA, so it never reaches the control's working range.
      - serious
-     - Open. A start-up path in which each switch gate follows the opposite tank node while the rail is low is being designed.
-     - rows startup_time and startup_peak (pending)
+     - Fixed as D1.
+     - startup at every corner, rows startup_time and startup_peak
    * - E3
      - ss, 0 C, 1.3 V, 24 to 79 uA. A long flag at half the cap time means a third to two fifths of the cap charge, so the selector steps down and back up.
      - serious
@@ -252,3 +252,69 @@ The changed plan of the pulse path (doc/architecture.md, first version) was give
      - minor
      - Open. switch_off measures the held-off stage's draw from the rail, 15.6 uA at tt, 12.6 uA of it in the vmax selector.
      - switch_off stage_draw_ua
+
+Review of the start-up path
+---------------------------
+
+The start-up path, the hold of VCON by started and the 56 um switch (doc/architecture.md, sections on the pulse path, rates and start-up) were given with the specification to a reviewer who had no part in them. The reviewer worked cases by hand and with a square-law model of the start-up pair fitted to the plan's device figures, and ran no circuit simulation. Its findings are F1 to F10. Where a simulation disagrees with the hand estimate, the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ss, 0 C, 1.3 V, 10 kOhm. The cross-coupled start-up pair also conducts in reverse for about 0.95 ns on each side of the window, so by hand its rail stops near 0.93 V, below the detector's 0.99 V at that corner, and started never rises.
+     - serious
+     - Not seen in simulation. In the startup run at ss_0c_rf1v3 (schematic, 60 um start-up switch) the rail passes 0.98 V at 3 us, the path hands over at 3.01 us and the rail settles at 0.9985 V by 3.12 us. The detector's spread (0.74 to 0.99 V) is kept, and the margin at ss is small.
+     - startup at ss_0c_rf1v3
+   * - F2
+     - Brown-out, or a rail already charged above 0.5 V when RF appears. started stays high, nothing holds VCON, the OTA winds down to its floor and the rail overshoots as in the first start-up (1.13 V).
+     - serious
+     - Open. A soft start of the reference that every hand-over and brown-out re-triggers is the proposed fix. No bench covers a brown-out or a pre-charged rail yet.
+     - none yet (pending start_up_windup)
+   * - F3
+     - ff, 70 C, 1.3 V, 100 uA. The cap-limited pulse carries 0.52 pC against the 0.56 pC needed, so the rail settles about 20 mV low. The 56 um switch does not help at this corner.
+     - serious
+     - Open. The cap ramp's RC is shortest at ff, and stretching it there needs a bias that tracks the driver. regulate prints the corner's error.
+     - regulate at ff_70c_rf1v3 (row regulation)
+   * - F4
+     - A brown-out leaves the rail at 0.55 to 0.7 V at ss, 0 C. The path is latched off until 0.5 V and the main path cannot run there, so the rail must leak down before start-up re-arms.
+     - serious
+     - Open, with F2. A re-arm point above the main path's lowest working rail is needed.
+     - none yet (pending start_up_windup)
+   * - F5
+     - After the hand-over the charging pMOS of enable still conducts in every high half-cycle against the nMOS that started holds on, drawing from the tank and setting the re-arm point by a ratio.
+     - moderate
+     - Open. The held-off draw is part of switch_off's stage_draw_ua, and the efficiency row counts it.
+     - switch_off, regulate pce_pct
+   * - F6
+     - tt, 144 MHz. Control power stays above 50 uW, and the wider switch does not make 36 MHz reachable (1.7 pC needed, 0.82 pC available).
+     - serious
+     - Open, as E1.
+     - row control_power (pending)
+   * - F7
+     - The 56 um gate costs 12 to 15 uW more gate drive from the tank than 40 um, which the efficiency budget leaves out.
+     - moderate
+     - Accepted. regulate's pce_pct counts all power drawn from the tank pins, gate drive included. At tt and 1.45 V it read 27.7 % with 56 um against 28.0 % with 40 um (schematic).
+     - row efficiency (pending)
+   * - F8
+     - 1.3 V, 8 uA. 36 MHz cannot carry the control current, yet long is set at 40 % of the cap, so the selector steps down, sags and steps back.
+     - moderate
+     - Open, as E3. pfm_step showed the 8 uA state leaving 18 MHz before the step at tt and at ss, 0 C, 1.3 V.
+     - make pfm (design notes), pending rates_36_18
+   * - F9
+     - With a rail of 0.5 to 0.8 V the VCON ramp leads the trip by less, so holding VCON at the rail may not stop every pulse before the hand-over.
+     - minor
+     - Accepted. The startup runs show no overshoot from it. The peak is set after the hand-over.
+     - startup at every corner
+   * - F10
+     - The turn-off of the 56 um switch was sized for 40 um, and the start-up switch's gate is held after the hand-over only by 0.42 um devices.
+     - minor
+     - Checked. window_reverse with 56 um reads 0.76 to 1.67 % at the five corners (schematic), and switch_off_leak at most 0.23 uA, both with the start-up switch in place.
+     - window and switch_off at every corner
+

@@ -18,12 +18,12 @@ READING_AMP = 1.45
 # Measurement windows in us from the presets, as (start, middle, stop)
 # The loop's slow tail decays with about 0.3 us (whole circuit at tt, VCON
 # preset 60 mV from its settled value). Both runs start from presets and
-# still wait three such time constants. Their 64 RF cycles split into two
+# still wait three such time constants. Their 32 RF cycles split into two
 # halves of whole pulse periods at every rate.
 RF_PERIOD_US = 1 / 144
 LOOP_TAU_US = 0.3
 WAIT_US = 3 * LOOP_TAU_US
-READING_WINDOW = (WAIT_US, WAIT_US + 32 * RF_PERIOD_US, WAIT_US + 64 * RF_PERIOD_US)
+READING_WINDOW = (WAIT_US, WAIT_US + 16 * RF_PERIOD_US, WAIT_US + 32 * RF_PERIOD_US)
 TRIMMED_WINDOW = READING_WINDOW
 
 # Devices whose mismatch draws identify the sample in both logs

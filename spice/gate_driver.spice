@@ -19,7 +19,4 @@ XMabn armed_b armed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 XMabp armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhold vdd armed_b gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wiring
-Carmed_b_wire armed_b vss 2f
-
 .ends gate_driver

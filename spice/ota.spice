@@ -1,6 +1,6 @@
 * PWM error amplifier
 
-.subckt ota inp inn out vdd vss
+.subckt ota inp inn out started vdd vss
 
 * Tail bias from a poly resistor into a diode, mirrored 1:2 (1 uA)
 XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=830
@@ -22,6 +22,14 @@ XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 mult=8 ad=0.29 as=0
 XRC out comp vss sky130_fd_pr__res_high_po w=0.35 l=800
 XCC comp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* Hold at the rail during start-up
+* While the rail is low the divider reads below vref and the output sits at
+* its floor, and from there it slews at about 1 V/us, so the main switches ran
+* at full width after the hand-over and carried the rail to 1.13 V at ss, 0 C
+* and 1.6 V. Both the output and the compensation node are held at the rail
+* until started rises.
+XMhold_out out started vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhold_comp comp started vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Wiring to both latches
 COUT out vss 10f
 

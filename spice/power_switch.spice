@@ -1,12 +1,12 @@
 * Dinrex power switch
 
-.subckt power_switch rf rfo gate vmax out vdd vss
+.subckt power_switch rf rfo gate vmax out started vdd vss
 
 * switch rf to out
-* 40 um carries about 0.55 pC in the capped pulse at ss, 0 C and 1.3 V. A
-* wider switch carries more but slows the gate at ss, where the turn-off sets
-* the cap.
-XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 56 um carries about 0.71 pC in the capped pulse at ss, 0 C and 1.3 V
+* (window bench), enough for 100 uA and the rail-fed control at 144 MHz. At
+* 40 um the rail collapsed there.
+XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 mult=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * clamp the opposite node
 XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -32,38 +32,32 @@ XMsink4 sink3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=
 * about 300 fF keeps rf from pumping the bias through the selector gate
 XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=10
 
-* start-up path
-* While the rail is low, a second switch is gated from the opposite node, so
-* the pair rectifies like a cross-coupled stage with no help from the rail.
-* Once the rail passes about 0.9 V (0.74 V at ff and 70 C, 0.99 V at ss and
-* 0 C) its gate is tied to vmax and the path stays off until the rail falls
-* back to about 0.5 V.
-XMstart rf start_gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMstart_on start_gate enable rfo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start the rail
+* While the rail is low, a second switch is gated from the opposite node and
+* rectifies on its own. It turns off at about 0.9 V (0.74 V at ff and 70 C,
+* 0.99 V at ss and 0 C) and stays off until the rail falls to about 0.5 V.
+* 60 um brings the rail to the hand-over within 3 us at ss, 0 C and 1.3 V,
+* where the control does not work below about 0.8 V; 20 um took over 6 us.
+XMstart rf start_gate out vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMstart_on start_gate enable rfo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMstart_off start_gate enable vmax vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* keep it off in the low half-cycle, where the rail would drain back into rf
+* hold it off in the low half-cycle
 XMstart_low start_gate rf vmax vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * enable from the tank
-* enable is charged from rf in the high half-cycle only, and holds through
-* the low half.
+* The supply device conducts only while rf is high, so enable holds its charge
+* through the low half-cycle.
 XMsupply supply rfo rf vmax sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMenable_p enable vdd supply vmax sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMenable_n enable rail_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMenable_n enable started vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detect the rail
-* The pMOS threshold sets the level, as in the selector's rail detector. The
-* long nMOS is cut once enable falls, which latches the path off and leaves no
-* current in the detector.
-XMrail_p rail_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrail_n rail_up vdd rail_cut vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* The long nMOS is cut when enable falls, which latches the path off and
+* leaves no current in the detector.
+XMrail_p started vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrail_n started vdd rail_cut vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XMrail_cut rail_cut enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 18 fF keeps the rail ramp from lifting rail_up while both devices are weak
-XCrail rail_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* wire loads
-Cgate_wire gate vss 10f
-Cvmax_wire vmax vss 5f
-Crf_wire rf vss 10f
+* about 18 fF keeps the rail ramp from lifting started while both are weak
+XCrail started vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends power_switch

@@ -10,8 +10,8 @@ XCTANK rfp rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mult=28
 XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550 mult=550
 
 * Power stage
-xsw_up rfp rfn gate_up vmax_up vdd vdd vss power_switch
-xsw_dn rfn rfp gate_dn vmax_dn vdd vdd vss power_switch
+xsw_up rfp rfn gate_up vmax_up vdd started vdd vss power_switch
+xsw_dn rfn rfp gate_dn vmax_dn vdd started_dn vdd vss power_switch
 xdrv_up trip_up armed_up gate_up vmax_up vdd vss gate_driver
 xdrv_dn trip_dn armed_dn gate_dn vmax_dn vdd vss gate_driver
 
@@ -23,7 +23,7 @@ xlat_dn rfn_sense trip_dn rfp_sense gate_dn wake vcon armed_dn full_dn long_dn v
 
 * Regulation loop
 xdiv vdd_ctl sen trim0 trim1 trim2 trim3 trim4 vss sense_divider
-xota sen vref vcon vdd_ctl vss ota
+xota sen vref vcon started vdd_ctl vss ota
 xpfm clk full long wake r144 r36 r18 vdd_ctl vss pfm_selector
 
 * Wiring across the core

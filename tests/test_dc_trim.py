@@ -53,7 +53,7 @@ def test_reading_deck_keeps_corner_rail():
     assert "preset_vdd" not in deck
     assert re.search(r"(?m)^\.param preset_vcon = \{tt_vcon\}$", deck)
     assert deck.index("benches/settled.inc") < deck.index("preset_vcon")
-    assert window_of(deck) == pytest.approx((0.9, 0.9 + 64 / 144), abs=1e-4)
+    assert window_of(deck) == pytest.approx((0.9, 0.9 + 32 / 144), abs=1e-4)
 
 
 def test_trimmed_window_after_three_time_constants():
@@ -62,8 +62,8 @@ def test_trimmed_window_after_three_time_constants():
     start, stop = window_of(deck)
     assert dc_trim.LOOP_TAU_US == pytest.approx(0.3)
     assert start == pytest.approx(0.9)
-    assert (stop - start) * 144 == pytest.approx(64, abs=1e-3)
-    assert stop < 1.4
+    assert (stop - start) * 144 == pytest.approx(32, abs=1e-3)
+    assert stop < 1.2
 
 
 @pytest.mark.parametrize("rail_v", [math.nan, math.inf, "1.0", True, 0.0, -1.0, 2.0])

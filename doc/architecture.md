@@ -15,7 +15,7 @@ At ss, 0 C and a 0.97 V rail a pfet_01v8 of 4 um with its gate at 0 V carries ab
 | comparator | pMOS common-gate sense device (16 um), source on the tank node, gate on a replica bias vb; nMOS reset from trip to the tank node, gated by the opposite node | trip is pulled up by the tank node itself once the node passes about the rail, so the rising edge needs no bias current. It follows the node down to about the rail, and the reset clears it while the opposite node is high. The replica draws about 1.5 uA. |
 | gate_driver | nMOS pull-down (trip in series with armed, 8 um each); pMOS pull-ups from vmax gated by trip (2 um) and by armed (12 um); an nMOS from the rail gated by the inverse of armed | The switch gate falls as soon as trip rises in an armed cycle, through one nMOS stack. It returns to vmax when armed falls. |
 | delay_latch | VCON ramp; cap ramp; armed node; on-time ramp; full and long flags | See below. |
-| power_switch | pfet_01v8 switch, 40 um, with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node, 40 um; vmax selector with a boost pMOS from the node gated by the switch gate | The boost ties vmax to the node while the switch conducts, so the charge that turns the switch off comes from the tank. |
+| power_switch | pfet_01v8 switch, 56 um, with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node, 40 um; vmax selector with a boost pMOS from the node gated by the switch gate | The boost ties vmax to the node while the switch conducts, so the charge that turns the switch off comes from the tank. |
 
 In the latch:
 
@@ -37,7 +37,7 @@ The selector steps up while full is set at its rate clock and steps down after a
 
 ## Rates
 
-At 100 uA a pulse at 144 MHz must carry the load and the rail-fed control, about (100 + 60) uA / 288 MHz = 0.56 pC with today's control power. The cap gives that at tt and 1.3 V with little margin and not at ss or ff at 1.3 V, so the rail sags there. 36 MHz would need about 1.7 pC a pulse, which no corner reaches with a 40 um switch.
+At 100 uA a pulse at 144 MHz must carry the load and the rail-fed control, about (100 + 60) uA / 288 MHz = 0.56 pC with the schematic's control power. With VCON at its floor, the cap-limited pulse of the 56 um switch carries 0.82 pC at tt, 0.71 pC at ss and 0 C and 0.52 pC at ff and 70 C, all at 1.3 V (window bench, schematic). The 40 um switch carried 0.53 to 0.62 pC, and the rail collapsed at ss, 0 C and 1.3 V. At ff and 70 C the cap's RC is shortest, so that corner still sags at 1.3 V. 36 MHz would need about 1.7 pC a pulse, which no corner reaches with a 56 um switch.
 
 ## Budgets at 144 MHz, 100 uA, tt
 
@@ -52,4 +52,13 @@ Control power therefore stays above its 50 uW limit at 144 MHz. The levers are a
 
 ## Start-up
 
-With the rail discharged, armed is low, the switch gates sit at vmax and the switches are off. The rail then charges only through the vmax selectors. A start-up path in which each switch gate follows the opposite tank node while the rail is low is being designed.
+With the rail discharged, armed is low and the switch gates sit at vmax, so the main switches are off. Each power_switch therefore carries a start-up switch, a pfet_01v8 of 60 um from its node to the rail. While `enable` is high an nMOS ties its gate to the opposite node, so the two halves rectify like a cross-coupled pair with no help from the rail, and a pMOS gated by the node itself holds the gate at vmax in the low half-cycle. enable is charged from the node in its high half-cycle only.
+
+| Signal | Source | Level |
+|---|---|---|
+| enable | the node, through a pMOS gated by the opposite node | near the node's peak while the rail is low |
+| started (port) | a 4/0.3 um pMOS from the rail against an nfet_01v8_lvt of 0.7/20 um | rises at about 0.9 V of rail at tt, 0.74 V at ff and 70 C and 0.99 V at ss and 0 C |
+
+started discharges enable, which opens the start-up switches and also cuts the detector's long nMOS, so the path latches off and the detector then draws no current. The path starts again only if the rail falls to about 0.5 V.
+
+While started is low, two pMOS devices in the OTA hold VCON and its compensation node at the rail. The OTA would otherwise sit at its low rail through the whole start-up, because the divider reads below the reference, and it slews up at about 1 V/us, which let the main switches run at full width after the hand-over and carry the rail to 1.13 V at ss, 0 C and 1.6 V. With VCON held high the main pulses end before they begin until the hand-over, and the loop then brings VCON down to its operating point.

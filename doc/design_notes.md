@@ -71,13 +71,9 @@ The first cut's path from the comparator's trip to the switch gate took 1.1 ns a
 
 At 144 MHz the comparators take about 20 uW from the sense pins (the trip nodes, charged from the tank in every cycle) and the latches 23 to 50 uW from the rail, depending on how often the VCON ramp fires (power fixture at tt, 1.3 to 1.6 V). With the selector, OTA, divider and clock, control power is above the 50 uW limit. The largest single term was the armed node, about 100 fF toggled twice a cycle, which was cut to about 60 fF. The held-off power stage draws 15.6 uA from the rail at tt (switch_off), 12.6 uA of it in the vmax selectors, whose vmax dips below the rail while the node falls.
 
-## Simulation time
-
-The whole circuit has about 460 transistors, 297 of them in the selector. A 2 us whole-circuit run at a 40 ps maximum step takes about 26,000 time points a microsecond and about 8 CPU-minutes on one thread of this machine (regulate at tt, run by hand), against the 5 budgeted in design review R11. A 100 ps maximum step cut the time points by 40 % but added rejected steps, and saved only about 5 % of the time. Without `set num_threads=1` ngspice spread one run over about four threads and took several times the CPU for little gain, so the configuration sets it.
-
 ## Loop settling and run length
 
-In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the rail dipped to 0.972 V at 0.2 us and recovered with a tail of about 0.3 us, reaching its settled level near 0.95 us (scratch run of the regulate fixture, 50 ps step). dc_trim's reading and trimmed runs therefore wait 0.9 us, three such time constants, and measure the next 64 RF cycles, which brought each sample from 4.84 us of simulation to 2.69 us. In the CI run of commit 81b943f (started on this 8-core machine with two other single-threaded jobs beside it, so wall time is about 1.25 times CPU time) the benches took:
+In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the rail dipped to 0.972 V at 0.2 us and recovered with a tail of about 0.3 us, reaching its settled level near 0.95 us (scratch run of the regulate fixture, 50 ps step). dc_trim's reading and trimmed runs therefore wait 0.9 us, three such time constants, before they measure. In the CI run of commit 81b943f, with the earlier options and 64 measured RF cycles (started on this 8-core machine with two other single-threaded jobs beside it, so wall time is about 1.25 times CPU time), the benches took:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
@@ -86,8 +82,57 @@ In a whole-circuit run at tt with VCON preset 60 mV above its settled value, the
 | startup (6 us) | 5 | not reached before this record was written |
 | window, switch_off, trim, ota, pulse_gen | 5 each | under 1 minute |
 
-That puts CI near 570 CPU-minutes, about 75 minutes on 8 free cores, against the aim of 60 minutes and 240 CPU-minutes.
+That put CI near 570 CPU-minutes, about 75 minutes on 8 free cores, against the aim of 60 minutes and 240 CPU-minutes. The official CI run of ba8fd26 took 6320 s.
+
+## Simulation time
+
+The whole circuit has about 460 transistors, 297 of them in the selector. With reltol 1e-3 and gear alone, a 2 us whole-circuit run at a 50 ps maximum step took 13 to 17 minutes of one thread (CI run of 81b943f), and CI needed about 570 CPU-minutes. Two changes brought this down.
+
+- The configuration now sets `klu abstol=1e-10 vntol=1e-5` beside reltol 1e-3 and gear. On a 0.4 us slice of the regulate deck at tt the CPU time fell from 84 s to 66 s with KLU alone and to 47 s with the looser absolute tolerances, with the rail's mean and minimum within 10 uV of the first run and VCON within 20 uV (scratch runs on this machine, lightly loaded; under a load of 11 on its 8 cores the same pair took 176 s and 140 s). abstol 1e-9 with vntol 1e-4, or chgtol 1e-15 added, was slower.
+- regulate starts from each corner's settled state, so it now runs 1.39 us and measures 96 RF cycles after 104, which hold whole selector periods at every rate. dc_trim measures 32 RF cycles after its three loop time constants.
+
+regulate at tt and 1.45 V then took 157 s of CPU (signoff sim, timed with /usr/bin/time) and gave 5.58 mV against 5.3 mV from the 2 us window of the earlier options, with 1.30 mV of ripple against 0.88 mV, because the shorter window still holds some of the loop's settling. `make pfm` (pfm_down for 3 us and pfm_step for 3.5 us at tt) took 674 s. Without `set num_threads=1` ngspice spreads one run over about four threads and takes several times the CPU for little gain, so the configuration sets it.
+
+## Switch width
+
+With the 40 um switch the rail collapsed at ss, 0 C and 1.3 V (about 0.85 V, regulate) because the cap-limited pulse carried 0.53 to 0.62 pC against the 0.56 pC that 100 uA and the rail-fed control need at 144 MHz. At 56 um the same pulse carries 0.71 pC there, 0.82 pC at tt and 0.52 pC at ff, 70 C (window bench at 1.3 V, schematic). In a 4 us schematic run from presets the rail then settled at 1.0055 V at ss, 0 C and 1.3 V and at 0.9815 V at ff, 70 C and 1.3 V, and regulate at tt and 1.45 V gave 4.2 mV, 27.7 % and 105.6 uW against 5.6 mV, 28.0 % and 105.9 uW at 40 um. window_reverse stayed between 0.76 and 1.67 % and switch_off_leak at or below 0.23 uA. At ff the cap's RC, not the width, limits the charge (design review F3).
+
+## Drawn core
+
+The four core blocks are drawn by layout/draw_core.py, and each passes its own configuration (DRC in KLayout and Magic, LVS, and one row on the block alone). The whole-circuit configuration simulates their extracted netlists. The first drawing of the delay latch was one long row under horizontal tracks, 108.5 by 24.8 um, with 212 fF of wiring. Its switching nets (armed 23.7 fF, trip 20.5 fF, rfo 19.1 fF, done 18.3 fF) raised control power at tt and 1.45 V from 106 to 174 uW and cut efficiency from 28 to 22 % in the whole circuit, and the rail collapsed at ss, 0 C and 1.3 V again (3.5 us regulate runs on the extracted core). Its own row, the pulse end at VCON 0.7 V, read 1636 ps at ss against 1400 ps. Redrawn in two rows around one routing channel, 62.3 by 31.2 um, the latch has 185 fF of wiring and the row reads 1337 ps at ss. At ss the end is set by the cap ramp, where each fF on cramp adds about 90 ps, so the cap's resistor now stands folded beside its MIM and end device. armed, trip and done still carry 17 to 23 fF each, because every terminal of the present device style costs about 1 fF in contacts and poly.
+
+Magic extracts the cap and on-time resistors as res_high_po_0p35, whose model gives about 67 kOhm for l = 60 um where the schematic's generic res_high_po gives 55 kOhm, so the extracted cap ramp is about 20 % slower than the schematic's.
 
 ## Start-up
 
-From a discharged rail with 10 kOhm the rail stops between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11). That is below the rail detector's release (0.73 V at tt), so the selector is still forced to 144 MHz with wake high, and the switches are held by their gate resistors. The cause is not traced yet. The passive path through the held-on switches and the drivers' and comparators' draw at 0.5 V both need checking. The first start-up deck printed the peak of this unsettled rail as its peak figure, which passed startup_peak by mistake. The deck now prints the peak only for a rail that has settled.
+From a discharged rail with 10 kOhm, the first cut's rail stopped between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11), because the main switches are off while armed is low. Three failures followed on the way to the start-up path in doc/architecture.md, all in schematic startup runs.
+
+- A start-up switch of 20 um started the rail at tt (settled in 4.61 us, peak 1.049 V), but at ss, 0 C and 1.3 V it brought the rail only to 0.81 V in 6 us. The control does not work below about 0.8 V at that corner, so the start-up switch carries the rail alone until the hand-over, which the detector sets at 0.99 V there. At 60 um the rail passes 0.98 V at 3 us and settles by 3.1 us.
+- At ss, 0 C and 1.6 V the rail overshot to 1.135 V. The OTA sits at its floor during the whole start-up, because the divider reads below vref, and slews up at about 1 V/us, so the main switches ran at full width for about half a microsecond after the hand-over. An nMOS that pulled VCON towards the rail from enable reached only 0.43 V at ss and 0 C and left a 1.113 V peak. A 1 um pMOS on VCON alone, gated by started, was too weak at that corner, and the compensation node, 0.73 us behind VCON through its resistor, pulled VCON back down after the release (1.133 V peak).
+- Holding both the OTA's output and its compensation node at the rail with pMOS devices of 2 and 4 um, gated by started, gave a 1.0995 V peak at ss, 0 C and 1.6 V and 0.999 V at ss, 0 C and 1.3 V. That margin of 0.5 mV is the third recorded attempt at this corner's peak.
+
+## PFM stepping
+
+`make pfm` ran pfm_down (100 uA from 144 MHz, 3 us) and pfm_step (8 to 80 uA at 1.5 us from the 18 MHz state, 3.5 us) on schematic netlists with the 40 um switch. Both decks ran to the end at both corners.
+
+| Run | Corner | Result |
+|---|---|---|
+| pfm_down | tt | Stays at 144 MHz. The rail holds 0.9948 V with a 4.8 mV excursion, so the selector never steps down to 36 MHz at 100 uA. |
+| pfm_down | ss, 0 C, 1.3 V | The rail falls to 0.77 V (200 mV excursion) at 144 MHz, as regulate showed for that switch. |
+| pfm_step | tt | The 8 uA state leaves 18 MHz before the step (r18 low at 1.4 us), with the rail 11.7 mV low at 0.9883 V. After the step the rail dips 5.4 mV and ends at 0.9945 V at 144 MHz. |
+| pfm_step | ss, 0 C, 1.3 V | The 8 uA state also leaves 18 MHz before the step, with the rail at 0.9979 V. After the step the rail dips 14.5 mV and ends at 0.9841 V at 144 MHz. |
+
+At 36 MHz a pulse must carry about 1.7 pC, which the cap-limited pulse reaches at no corner, so the selector's full flag keeps it at 144 MHz at 100 uA. That the 8 uA state leaves 18 MHz at both corners means that the full flag fires at 8 uA too. The flag's threshold against the pulse at 18 MHz is still open (signoff/pending, rates_36_18).
+
+## Planted faults
+
+A fault must fail a row that a short bench measures, because each fault reruns its row at every corner. Four slips were tried first on the window and switch_off benches, and none was caught:
+
+| Slip | Figure with the slip (tt unless named) |
+|---|---|
+| comparator reset gated by its own node instead of the opposite node | window_reverse 1.71 %, forward charge halved to 0.29 pC |
+| comparator sense gate on vss instead of the replica bias | window_reverse 1.34 % |
+| gate driver's end pull-up gated by trip instead of armed | window_reverse 1.23 %, pulse 0.85 ns |
+| rf-side vmax selector gated from the rail instead of its bias | switch_off_leak 0.14 uA at ff, 70 C, 1.6 V |
+
+The hold device from the rail and the trip node's own reset keep the reverse charge small in all three pulse-path slips, so these benches can't tell them apart from the design. The fault that is kept, trim_bits_crossed, crosses trim bits 3 and 4 at the divider's segment shorts. trim_step then reads 93.7 to 97.4 mV at the five corners against its 10 mV limit (signoff run --only faults on the working tree).
