@@ -5,6 +5,10 @@
 * rail, VCON and the compensation node
 .ic v(vdd)={preset_vdd} v(xdut.vcon)={preset_vcon} v(xdut.xota.comp)={preset_vcon}
 
+* start-up path latched off, as it is once the rail has started
+.ic v(xdut.started)={preset_vdd} v(xdut.started_dn)={preset_vdd}
+.ic v(xdut.xsw_up.enable)=0 v(xdut.xsw_dn.enable)=0
+
 * Selector with its counter at zero, just before a clk rising edge. Only the
 * closed latches of the divider are set, because an open master follows its
 * input. Wake is high at a rate whose cycle starts here.

@@ -35,6 +35,9 @@ vvcon vcon_src 0 pwl(0 0.5 {2*rf_period + step} 0.5 {2*rf_period + step + 100p} 
 + {2*rf_period + 5*step} 0.8 {2*rf_period + 5*step + 100p} 0.85)
 rvcon vcon_src vcon 10k
 
+* start-up path latched off, as it is once the rail has started
+.ic v(started_up)={vdd} v(started_dn)={vdd} v(xsw_up.enable)=0 v(xsw_dn.enable)=0
+
 .control
 echo "pulse_gen: tran over six VCON steps"
 let tstop = 2*rf_period + 24*rf_period

@@ -23,6 +23,9 @@ xcmp_dn rfn rfp vmax_dn trip_dn vdd 0 comparator
 vhold hold_src 0 0
 rhold hold_src hold 3k
 
+* start-up path latched off, as it is once the rail has started
+.ic v(started_up)={vdd} v(started_dn)={vdd} v(xsw_up.enable)=0 v(xsw_dn.enable)=0
+
 .control
 save v(rfp) v(rfn) v(gate_up) v(vmax_up) i(vvdd) i(vchannel)
 echo "switch_off: tran over 36 RF cycles"

@@ -34,6 +34,9 @@ rwake wake_src wake 1k
 vvcon vcon_src 0 0.5
 rvcon vcon_src vcon 10k
 
+* start-up path latched off, as it is once the rail has started
+.ic v(started_up)={vdd} v(started_dn)={vdd} v(xsw_up.enable)=0 v(xsw_dn.enable)=0
+
 .control
 * Compare the enabled cycle 17 with the idle cycle 18. The currents that only
 * charge the switch's own capacitances flow in both, so the differences are

@@ -32,37 +32,52 @@ Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural im
 
 ## Results
 
-The figures below come from `signoff sim signoff/rectifier.toml BENCH --corner CORNER --at amp=AMP` runs made by hand on the second pulse path with a 40 ps step, one run for each corner named. The rows at 1.3 V come from the runs before the latch's wake buffer was added, which sagged the same way. All are schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+The whole-circuit and block figures below come from the CI run of commit 05d4abb on this machine, with the four core blocks (power_switch, gate_driver, comparator, delay_latch) simulated from their extracted layouts and the OTA, divider and selector from their schematics. The top level's estimated wire loads between blocks stay in place. Figures marked schematic come from hand runs with `signoff sim --schematic` or from runs made before the layout was drawn, as named.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| regulation_typical | at most 20 mV | 5.3 mV (regulate) | tt, 1.45 V | met |
-| regulation | at most 50 mV | 5.3 mV at tt, 6.4 mV at ss, 0 C and 1.6 V, 15.4 mV at ff, 70 C and 1.6 V; the rail sags to 0.94 V at ff, 70 C and 1.3 V and collapses at ss, 0 C and 1.3 V | every corner | unmet |
-| ripple | at most 15 mV | 0.9 to 2.6 mV where regulate prints a figure | every corner | unmet |
-| ripple_stretch | at most 5.2 mV | 0.9 to 2.6 mV | every corner | stretch |
-| efficiency | at least 40 % | 35.8 % at 1.3 V (rail 36 mV low), 28.0 % at 1.45 V, 26.9 % at 1.6 V | tt | unmet |
-| control_power | at most 50 uW | 61 uW at 1.3 V, 106 uW at 1.45 V, 104 uW at 1.6 V | tt | unmet |
+| regulation_typical | at most 20 mV | 2.7 mV (regulate) | tt, 1.45 V | met |
+| regulation | at most 50 mV | 2.7 mV at tt and 13.7 mV at ff, 70 C and 1.6 V; the rail collapses to 0.82 V at ss, 0 C and 1.3 V, and is still moving at the window at ss, 0 C and 1.6 V and at ff, 70 C and 1.3 V | every corner | unmet |
+| ripple | at most 15 mV | 0.74 to 4.7 mV where regulate prints a figure | every corner | unmet |
+| efficiency | at least 40 % | 29.2 % at 1.3 V, 22.3 % at 1.45 V, 21.4 % at 1.6 V | tt | unmet |
+| control_power | at most 50 uW | 108.6 uW at 1.3 V, 161.7 uW at 1.45 V, 157.7 uW at 1.6 V | tt | unmet |
 | trim_corrects_high | at least 8 % | 11.2 to 11.9 % | every corner | met |
 | trim_corrects_low | at least 8 % | 8.9 to 9.1 % | every corner | met |
 | trim_step | at most 10 mV | 6.9 to 7.3 mV | every corner | met |
-| dc_trimmed | at most 20 mV | 0.5 to 2.1 mV after trim at tt, from 1.9 to 6.6 mV untrimmed (CI run of 81b943f); the untrimmed rail does not regulate at 1.3 V | every corner, 3 samples | unmet |
-| window_reverse | at most 5 % | 0.6 to 1.6 % (window) | amp 1.3 V, every corner | met |
-| switch_off_leak | at most 1 uA | 0.0005 to 0.17 uA of channel current; the held-off stage draws 16 to 18 uA from the rail | every corner | met |
-| rf_scaling | at most 0.5 % | 0.04 % or less | every corner | met |
-| pfm_logic | 0 failures | 0 (selector unchanged) | every corner | met |
-| startup_time, startup_peak | at most 10 us, at most 1.1 V | no figure: the switches are off with the rail discharged, and no start-up path is built yet | every corner | unmet |
+| dc_trimmed | at most 20 mV | 1.0, 2.8 and 1.3 mV after trim at tt; 42.0 to 47.1 mV at ss, 0 C and 1.6 V; no figure at ss, 0 C and 1.3 V or at ff, 70 C | every corner, 3 samples | unmet |
+| window_reverse | at most 5 % | 2.24 % at tt; 21.0 % at ss, 0 C; -1.09 % at ff, 70 C (window) | amp 1.3 V, every corner | unmet |
+| switch_off_leak | at most 1 uA | 0.003 to 0.32 uA of channel current; the held-off stage draws 16 to 19 uA from the rail | every corner | met |
+| rf_scaling | at most 0.5 % | 0.06 % or less | every corner | met |
+| pfm_logic | 0 failures | 0 | every corner | met |
+| startup_time, startup_peak | at most 10 us, at most 1.1 V | STARTUP_FIGURES | every corner | STARTUP_STATUS |
 
-At every corner the selector holds 144 MHz at 100 uA. The capped pulse carries about 0.62 pC at tt, 0.53 pC at ff, 70 C and 0.55 pC at ss, 0 C, all at 1.3 V (window), and VCON sets the charge from there down to zero at tt and ff (pulse_gen). The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) and the logic rows have no bench yet.
+On the schematic with the 56 um switch, the rail regulated at every corner: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 %. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (doc/design_notes.md, Drawn core).
+
+At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) and the logic rows have no bench yet.
+
+### Drawn blocks
+
+Each block passes its own configuration in CI (DRC in KLayout and Magic, LVS, and one row on the block alone at tt, ss and 0 C, and ff and 70 C, extracted).
+
+| Block | Size | Row | Figures (tt, ss, ff) |
+|---|---|---|---|
+| comparator | 461.5 um2 | trip_delay, 20 to 260 ps | 143.0, 191.9, 87.7 ps |
+| gate_driver | 208.0 um2 | gate_fall, at most 700 ps | 395.7, 580.7, 299.8 ps |
+| delay_latch | 62.3 x 31.2 um | pulse_end, 50 to 1400 ps | 672.1, 1337.2, 294.6 ps |
+| power_switch | 3306.2 um2 | off_leak, at most 400 nA | 3.3, 4.0, 142.7 nA |
+
+![delay latch](doc/plots/delay_latch_layout.png)
 
 ### Power at 144 MHz, tt
 
 | Block | Power | Source |
 |---|---|---|
-| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V |
-| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V |
-| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V) less the two rows above |
-| Gate drivers, from the rail | 2.8 uW | power fixture |
-| Held-off power stages, from the rail | 16 to 18 uW | switch_off |
+| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V, schematic |
+| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V, schematic |
+| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V, schematic) less the two rows above |
+| Drawn core's wiring | about 55 uW | control_uw on the extracted core (161.7 uW) against the schematic (105.6 uW), 1.45 V |
+| Gate drivers, from the rail | 2.8 uW | power fixture, schematic |
+| Held-off power stages, from the rail | 16 to 19 uW | switch_off, extracted |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -78,7 +93,7 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 
     make check
 
-`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI. The results of each run land in `build/signoff/`.
+`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
 
 ## Files
 
@@ -88,8 +103,9 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 | benches/ | ngspice testbenches, the RF drive, clock and load fixture, and the settled state of each corner (settled.inc) |
 | dinrex/ | Trim routine |
 | scripts/ | The trim command bench (`dc_trim.py`) |
-| signoff/ | The signoff configuration, its locked limits and the pending list |
-| tests/ | Unit tests |
+| layout/ | The drawing script of the core blocks (klayout.db) and its plotter |
+| signoff/ | The signoff configurations (whole circuit and each drawn block), the locked limits, the crossings configuration and the pending list |
+| tests/ | Unit tests and the planted faults |
 | doc/ | Architecture of the pulse path, design review, design notes |
 
 ## Reference

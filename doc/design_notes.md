@@ -136,3 +136,20 @@ A fault must fail a row that a short bench measures, because each fault reruns i
 | rf-side vmax selector gated from the rail instead of its bias | switch_off_leak 0.14 uA at ff, 70 C, 1.6 V |
 
 The hold device from the rail and the trip node's own reset keep the reverse charge small in all three pulse-path slips, so these benches can't tell them apart from the design. The fault that is kept, trim_bits_crossed, crosses trim bits 3 and 4 at the divider's segment shorts. trim_step then reads 93.7 to 97.4 mV at the five corners against its 10 mV limit (signoff run --only faults on the working tree).
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, on the extracted core: ss at 70 C, ff at 0 C with the low rail (0.97 V), ss at 0 C with the resistors and capacitors at their low corner, and ff at 70 C with them at their high corner. It reads signoff/crossings/crossings.toml, which CI does not run. The run here took 1189 s of CPU.
+
+| Row | Limit | Crossings | Result |
+|---|---|---|---|
+| trip_delay (comparator) | 20 to 260 ps | 84.9 to 195.5 ps | met |
+| gate_fall (gate driver) | at most 700 ps | 299.8 to 603.0 ps | met |
+| pulse_end (delay latch) | 50 to 1400 ps | 304.0 to 921.2 ps | met |
+| off_leak (power switch) | at most 400 nA | 1.3 to 254.6 nA | met |
+| window_reverse | at most 5 % | 24.8 % at ss, 70 C; 38.8 % at ff, 70 C with high resistors and capacitors; -3.1 % at ss, 0 C with low ones, where the pulse carries only 0.047 pC; -0.64 % at ff, 0 C | missed |
+| switch_off_leak | at most 1 uA | at most 0.27 uA | met |
+| trim rows | as in CI | 10.9 % and 8.9 % of range, steps up to 7.45 mV | met |
+| pfm_logic | 0 failures | 0 | met |
+
+The cap ends the pulse after an RC of a poly resistor and a MIM, whose corner is independent of the transistors'. A long RC with fast devices, or with devices slowed by heat at ss, holds the switch on after the node has fallen below the rail, and a short RC with slow devices ends the pulse almost before it starts. The cap must track the devices' speed, for example with its charging current taken from a device of the driver's own kind, before these crossings can be met (signoff/pending, corner_crossings). The OTA gives 26.6 to 28.6 dB at the crossings.
