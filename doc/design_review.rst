@@ -315,6 +315,6 @@ The start-up path, the hold of VCON by started and the 56 um switch (doc/archite
    * - F10
      - The turn-off of the 56 um switch was sized for 40 um, and the start-up switch's gate is held after the hand-over only by 0.42 um devices.
      - minor
-     - Checked. window_reverse with 56 um reads 0.76 to 1.67 % at the five corners (schematic), and switch_off_leak at most 0.23 uA, both with the start-up switch in place.
+     - Checked on the schematic with the 20 um start-up switch: window_reverse with 56 um reads 0.76 to 1.67 % at the five corners and switch_off_leak at most 0.23 uA. On the extracted core with the 60 um start-up switch, switch_off_leak is at most 0.32 uA, and window_reverse misses at ss, 0 C (21.0 %), because the drawn latch arms late there (design notes, Drawn core).
      - window and switch_off at every corner
 

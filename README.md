@@ -6,7 +6,7 @@ Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural im
  RF source, 50 ohm         coil 23.7 nH, Q 10 (testbench)
         |                          |
  rfp ---+------+-------------------+
-        | tank |  power_switch up: pMOS rfp -> vdd (40 um), lvt clamp rfn -> vss, vmax
+        | tank |  power_switch up: pMOS rfp -> vdd (56 um), lvt clamp rfn -> vss, vmax, start-up
        === MIM |        ^ gate_up                         vdd --+-- 1 nF MIM -- load
         |      |  power_switch dn (mirror image)                |
  rfn ---+------+        ^ gate_dn                         sense_divider <- trim[4:0]
@@ -49,7 +49,7 @@ The whole-circuit and block figures below come from the CI run of commit 05d4abb
 | switch_off_leak | at most 1 uA | 0.003 to 0.32 uA of channel current; the held-off stage draws 16 to 19 uA from the rail | every corner | met |
 | rf_scaling | at most 0.5 % | 0.06 % or less | every corner | met |
 | pfm_logic | 0 failures | 0 | every corner | met |
-| startup_time, startup_peak | at most 10 us, at most 1.1 V | STARTUP_FIGURES | every corner | STARTUP_STATUS |
+| startup_time, startup_peak | at most 10 us, at most 1.1 V | 2.10 us and 1.066 V at tt; 3.20 us and 1.021 V at ff, 70 C, 1.3 V; 2.03 us and 1.085 V at ff, 70 C, 1.6 V; 5.05 us and 1.120 V at ss, 0 C, 1.6 V; at ss, 0 C, 1.3 V the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | every corner | unmet |
 
 On the schematic with the 56 um switch, the rail regulated at every corner: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 %. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (doc/design_notes.md, Drawn core).
 

@@ -91,7 +91,18 @@ The whole circuit has about 460 transistors, 297 of them in the selector. With r
 - The configuration now sets `klu abstol=1e-10 vntol=1e-5` beside reltol 1e-3 and gear. On a 0.4 us slice of the regulate deck at tt the CPU time fell from 84 s to 66 s with KLU alone and to 47 s with the looser absolute tolerances, with the rail's mean and minimum within 10 uV of the first run and VCON within 20 uV (scratch runs on this machine, lightly loaded; under a load of 11 on its 8 cores the same pair took 176 s and 140 s). abstol 1e-9 with vntol 1e-4, or chgtol 1e-15 added, was slower.
 - regulate starts from each corner's settled state, so it now runs 1.39 us and measures 96 RF cycles after 104, which hold whole selector periods at every rate. dc_trim measures 32 RF cycles after its three loop time constants.
 
-regulate at tt and 1.45 V then took 157 s of CPU (signoff sim, timed with /usr/bin/time) and gave 5.58 mV against 5.3 mV from the 2 us window of the earlier options, with 1.30 mV of ripple against 0.88 mV, because the shorter window still holds some of the loop's settling. `make pfm` (pfm_down for 3 us and pfm_step for 3.5 us at tt) took 674 s. Without `set num_threads=1` ngspice spreads one run over about four threads and takes several times the CPU for little gain, so the configuration sets it.
+The CI run of 05d4abb, on the extracted core and on this 8-core machine with a few hand runs beside it, took 40 minutes and 253 CPU-minutes (user time of .ci/run). The wall time of each run, from its deck's and its log's time stamps, was:
+
+| Bench | Runs | Wall time, total | Longest run |
+|---|---|---|---|
+| regulate (1.56 us) | 8 | 45.6 minutes | 6.3 minutes |
+| dc_trim (reading and trimmed run, 1.12 us each) | 15 | 106.1 minutes | 9.8 minutes |
+| startup (6 us) | 5 | 94.5 minutes | 20.2 minutes |
+| pfm_logic | 5 | 16.0 minutes | 3.4 minutes |
+| trim, window, switch_off | 15 | 8.3 minutes | 0.9 minutes |
+| four block configurations (DRC, LVS, extraction, one row at three corners) | 4 | under 2 minutes each | |
+
+regulate at tt and 1.45 V, on the schematic before the core was drawn, took 157 s of CPU (signoff sim, timed with /usr/bin/time) and gave 5.58 mV against 5.3 mV from the 2 us window of the earlier options, with 1.30 mV of ripple against 0.88 mV, because the shorter window still holds some of the loop's settling. `make pfm` (pfm_down for 3 us and pfm_step for 3.5 us at tt) took 674 s. Without `set num_threads=1` ngspice spreads one run over about four threads and takes several times the CPU for little gain, so the configuration sets it.
 
 ## Switch width
 
@@ -100,6 +111,17 @@ With the 40 um switch the rail collapsed at ss, 0 C and 1.3 V (about 0.85 V, reg
 ## Drawn core
 
 The four core blocks are drawn by layout/draw_core.py, and each passes its own configuration (DRC in KLayout and Magic, LVS, and one row on the block alone). The whole-circuit configuration simulates their extracted netlists. The first drawing of the delay latch was one long row under horizontal tracks, 108.5 by 24.8 um, with 212 fF of wiring. Its switching nets (armed 23.7 fF, trip 20.5 fF, rfo 19.1 fF, done 18.3 fF) raised control power at tt and 1.45 V from 106 to 174 uW and cut efficiency from 28 to 22 % in the whole circuit, and the rail collapsed at ss, 0 C and 1.3 V again (3.5 us regulate runs on the extracted core). Its own row, the pulse end at VCON 0.7 V, read 1636 ps at ss against 1400 ps. Redrawn in two rows around one routing channel, 62.3 by 31.2 um, the latch has 185 fF of wiring and the row reads 1337 ps at ss. At ss the end is set by the cap ramp, where each fF on cramp adds about 90 ps, so the cap's resistor now stands folded beside its MIM and end device. armed, trip and done still carry 17 to 23 fF each, because every terminal of the present device style costs about 1 fF in contacts and poly.
+
+In the whole circuit the drawn latch fails at ss and 0 C. In the window bench at ss, 0 C and 1.3 V, armed completes only to about 0.8 V before the trip, against 0.93 V with the schematic latch, and the switch gate then falls from 1.33 V to 0.32 V over 0.6 ns, against 0.4 ns to 0.08 V. The gate is low near the node's peak only, so the pulse carries 0.018 pC (window_reverse 21 %) where the schematic carried 0.73 pC. With every other block extracted and the latch alone back on its schematic, the same bench gives 0.49 pC and 0.23 %. In this bench wake falls at the zero crossing that starts the enabled cycle, which cuts the completion pair, so the sampled level alone sets armed. regulate at ss, 0 C and 1.3 V then collapses to 0.82 V and start-up there falls back to 0.71 V after the hand-over (CI run of 05d4abb). In the whole circuit at ss, 0 C and 1.3 V the same happens at 144 MHz, where wake stays high: armed reaches only 0.7 to 0.8 V before the trip, the gate falls after the node's peak, and after the pulse it stays between 0.1 and 0.5 V through the low half-cycle, so the switch conducts back from the rail (regulate trace at 0.4 us). Four changes were tried on the window and regulate benches at ss, 0 C and 1.3 V, none of them landed:
+
+| Change | Result |
+|---|---|
+| gate pull-up from vmax doubled to 24 um, and the nMOS hold from the rail to 16 um | regulate still falls to 0.82 V |
+| arming pMOS pair doubled to 12 um each (extracted netlist scaled, because the drawing had no room) | the pulse carries 0.595 pC but lasts 2.5 ns, and 74 % of it flows back |
+| both of the above | 105 % reverse charge |
+| cap resistor shortened from 60 to 48 um in schematic and layout | 0.045 pC at ss, 0.50 % at tt and -0.95 % at ff |
+
+At ss the pulse both starts late (armed low) and ends late (the extracted cap is slower than the schematic's), so arming, the gate's return and the cap's length have to be redesigned together.
 
 Magic extracts the cap and on-time resistors as res_high_po_0p35, whose model gives about 67 kOhm for l = 60 um where the schematic's generic res_high_po gives 55 kOhm, so the extracted cap ramp is about 20 % slower than the schematic's.
 
