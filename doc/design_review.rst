@@ -180,7 +180,7 @@ The first whole circuit was read as at a design review, its netlists and decks b
    * - D5
      - Window at 1.3 V: 0.97 to 2.50 ns after the zero crossing. The first cut's turn-on path had three pfet_01v8 rising edges and took 2.8 ns at ss and 0 C.
      - serious
-     - Fixed by the second pulse path (doc/architecture.md). trip is pulled up by the tank node itself and the switch gate falls through one nMOS stack. The switch is 40 um.
+     - Fixed by the second pulse path (Dinrex architecture). trip is pulled up by the tank node itself and the switch gate falls through one nMOS stack. The switch is 40 um.
      - window at 1.3 V (window_reverse), pulse_gen
    * - D6
      - At 144 MHz the drivers and the control draw about 90 uW, and the comparator's load passes about 8 uA while its node is low.
@@ -201,7 +201,7 @@ The first whole circuit was read as at a design review, its netlists and decks b
 Review of the second pulse path
 -------------------------------
 
-The changed plan of the pulse path (doc/architecture.md, first version) was given with the specification to a reviewer who had no part in it. The reviewer worked cases by hand and with single-device ngspice runs. Its findings are E1 to E8.
+The changed plan of the pulse path (Dinrex architecture, first version) was given with the specification to a reviewer who had no part in it. The reviewer worked cases by hand and with single-device ngspice runs. Its findings are E1 to E8.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ The changed plan of the pulse path (doc/architecture.md, first version) was give
 Review of the start-up path
 ---------------------------
 
-The start-up path, the hold of VCON by started and the 56 um switch (doc/architecture.md, sections on the pulse path, rates and start-up) were given with the specification to a reviewer who had no part in them. The reviewer worked cases by hand and with a square-law model of the start-up pair fitted to the plan's device figures, and ran no circuit simulation. Its findings are F1 to F10. Where a simulation disagrees with the hand estimate, the run is named.
+The start-up path, the hold of VCON by started and the 56 um switch (Dinrex architecture, sections Pulse path of one half, Rates and Start-up) were given with the specification to a reviewer who had no part in them. The reviewer worked cases by hand and with a square-law model of the start-up pair fitted to the plan's device figures, and ran no circuit simulation. Its findings are F1 to F10. Where a simulation disagrees with the hand estimate, the run is named.
 
 .. list-table::
    :header-rows: 1

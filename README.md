@@ -1,6 +1,6 @@
 # Dinrex
 
-Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural implants, designed at transistor level on SKY130. It takes the RF voltage of an on-chip coil's tank and delivers a regulated 1.0 V at 100 uA into a 1 nF cap_mim_m3_1, with no LDO. The rectifier regulates by itself: each power pMOS conducts only while its tank node is above the rail, for a pulse whose width an error amplifier sets (PWM), and a selector of static flip-flops changes how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). A common-gate comparator lets the tank node pull its own trip node up as it crosses the rail, and the switch gate falls through one nMOS stack. The pulse ends at the first of a VCON-controlled ramp and an RC cap, both discharging the latch's armed node through nMOS devices. doc/architecture.md describes the pulse path.
+Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural implants, designed at transistor level on SKY130. It takes the RF voltage of an on-chip coil's tank and delivers a regulated 1.0 V at 100 uA into a 1 nF cap_mim_m3_1, with no LDO. The rectifier regulates by itself: each power pMOS conducts only while its tank node is above the rail, for a pulse whose width an error amplifier sets (PWM), and a selector of static flip-flops changes how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). A common-gate comparator lets the tank node pull its own trip node up as it crosses the rail, and the switch gate falls through one nMOS stack. The pulse ends at the first of a VCON-controlled ramp and an RC cap, both discharging the latch's armed node through nMOS devices. Dinrex architecture, in doc/, describes the pulse path.
 
 ```
  RF source, 50 ohm         coil 23.7 nH, Q 10 (testbench)
@@ -51,7 +51,7 @@ The whole-circuit and block figures below come from the CI run of commit 05d4abb
 | pfm_logic | 0 failures | 0 | every corner | met |
 | startup_time, startup_peak | at most 10 us, at most 1.1 V | 2.10 us and 1.066 V at tt; 3.20 us and 1.021 V at ff, 70 C, 1.3 V; 2.03 us and 1.085 V at ff, 70 C, 1.6 V; 5.05 us and 1.120 V at ss, 0 C, 1.6 V; at ss, 0 C, 1.3 V the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | every corner | unmet |
 
-On the schematic with the 56 um switch, the rail regulated at every corner: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 %. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (doc/design_notes.md, Drawn core).
+On the schematic with the 56 um switch, the rail regulated at each corner that was run: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 % at the five corners. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (Design notes, section Drawn core).
 
 At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) and the logic flow rows (setup and hold slack, routing) have no bench yet. The PFM selector's RTL passes its self-checking Icarus testbench (logic_bench 0 failures, logic_reset 0 unknown outputs, signoff sim by hand).
 

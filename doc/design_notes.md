@@ -55,7 +55,7 @@ A shorter cap (ramp resistor 1 um instead of 4 um, ramp MIM 1 um instead of 1.5 
 
 ## Second pulse path
 
-The first cut's path from the comparator's trip to the switch gate took 1.1 ns at tt and 2.8 ns at ss and 0 C, so it was rebuilt around the measured device speeds (doc/architecture.md). The failures met on the way, all on the window and pulse_gen fixtures unless a run is named, were these.
+The first cut's path from the comparator's trip to the switch gate took 1.1 ns at tt and 2.8 ns at ss and 0 C, so it was rebuilt around the measured device speeds (Dinrex architecture). The failures met on the way, all on the window and pulse_gen fixtures unless a run is named, were these.
 
 - A pfet_01v8 of 4 um with 1.0 V across it carries only 76 uA at tt, and about 8 uA a micron at ss and 0 C. Every step that waited for a pMOS on the rail to pull a node up (the ramp detector, the arming pair, the gate pull-up) took 0.3 to 0.6 ns at ss. The trip node is therefore pulled up by the tank node itself through a common-gate pMOS, the switch gate falls through one nMOS stack, and the ends of the pulse discharge armed through nMOS devices.
 - With the boost device gated by the switch gate, a pulse that ended after the node had fallen below the rail locked up. vmax followed the falling node through the boost, the vmax pull-up could not raise the gate, and the switch conducted back from the rail for 1.5 ns at about 1 mA. The vmax-to-rail device was widened to 32 um, and an nMOS from the rail, gated by the inverse of armed, now lifts the gate to within a threshold of the rail.
@@ -91,7 +91,7 @@ The whole circuit has about 460 transistors, 297 of them in the selector. With r
 - The configuration now sets `klu abstol=1e-10 vntol=1e-5` beside reltol 1e-3 and gear. On a 0.4 us slice of the regulate deck at tt the CPU time fell from 84 s to 66 s with KLU alone and to 47 s with the looser absolute tolerances, with the rail's mean and minimum within 10 uV of the first run and VCON within 20 uV (scratch runs on this machine, lightly loaded; under a load of 11 on its 8 cores the same pair took 176 s and 140 s). abstol 1e-9 with vntol 1e-4, or chgtol 1e-15 added, was slower.
 - regulate starts from each corner's settled state, so it now runs 1.39 us and measures 96 RF cycles after 104, which hold whole selector periods at every rate. dc_trim measures 32 RF cycles after its three loop time constants.
 
-The CI run of 05d4abb, on the extracted core and on this 8-core machine with a few hand runs beside it, took 40 minutes and 253 CPU-minutes (user time of .ci/run). The wall time of each run, from its deck's and its log's time stamps, was:
+The CI run of 05d4abb, on the extracted core and on this 8-core machine with a few hand runs beside it, took 40 minutes and 253 CPU-minutes (user time of .ci/run). The run of 5e0cd21 took 39 minutes and 245 CPU-minutes, and the run of c4ef57c, which adds the RTL bench and its fault, took 36 minutes and 234 CPU-minutes with no other job beside it, inside the aim of 60 minutes and about 240 CPU-minutes. A 2-core machine would need about two hours for the same CPU time. The wall time of each run, from its deck's and its log's time stamps, was:
 
 | Bench | Runs | Wall time, total | Longest run |
 |---|---|---|---|
@@ -127,7 +127,7 @@ Magic extracts the cap and on-time resistors as res_high_po_0p35, whose model gi
 
 ## Start-up
 
-From a discharged rail with 10 kOhm, the first cut's rail stopped between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11), because the main switches are off while armed is low. Three failures followed on the way to the start-up path in doc/architecture.md, all in schematic startup runs.
+From a discharged rail with 10 kOhm, the first cut's rail stopped between 0.20 V (ss, 0 C, 1.3 V) and 0.58 V (ss, 0 C, 1.6 V), and at 0.47 V at tt (startup bench, CI run of a56fb11), because the main switches are off while armed is low. Three failures followed on the way to the start-up path in Dinrex architecture, section Start-up, all in schematic startup runs.
 
 - A start-up switch of 20 um started the rail at tt (settled in 4.61 us, peak 1.049 V), but at ss, 0 C and 1.3 V it brought the rail only to 0.81 V in 6 us. The control does not work below about 0.8 V at that corner, so the start-up switch carries the rail alone until the hand-over, which the detector sets at 0.99 V there. At 60 um the rail passes 0.98 V at 3 us and settles by 3.1 us.
 - At ss, 0 C and 1.6 V the rail overshot to 1.135 V. The OTA sits at its floor during the whole start-up, because the divider reads below vref, and slews up at about 1 V/us, so the main switches ran at full width for about half a microsecond after the hand-over. An nMOS that pulled VCON towards the rail from enable reached only 0.43 V at ss and 0 C and left a 1.113 V peak. A 1 um pMOS on VCON alone, gated by started, was too weak at that corner, and the compensation node, 0.73 us behind VCON through its resistor, pulled VCON back down after the release (1.133 V peak).
