@@ -12,7 +12,7 @@ save vdd vdd_ctl tankp tankn openp openn xdut.wake xdut.vcon xdut.r144 xdut.r36 
 tran 50p 1.56u 0 50p
 
 * Check the window is settled and at one rate
-* The presets start the loop near its settled state, so about two loop time
+* The presets start the loop near its settled state, so about three loop time
 * constants (128 RF cycles) are left before the window. The window and its
 * halves hold whole selector periods at every rate.
 meas tran vdd_first avg v(vdd) from=0.88889u to=1.22222u

@@ -89,7 +89,7 @@ That put CI near 570 CPU-minutes, about 75 minutes on 8 free cores, against the 
 The whole circuit has about 460 transistors, 297 of them in the selector. With reltol 1e-3 and gear alone, a 2 us whole-circuit run at a 50 ps maximum step took 13 to 17 minutes of one thread (CI run of 81b943f), and CI needed about 570 CPU-minutes. Two changes brought this down.
 
 - The configuration now sets `klu abstol=1e-10 vntol=1e-5` beside reltol 1e-3 and gear. On a 0.4 us slice of the regulate deck at tt the CPU time fell from 84 s to 66 s with KLU alone and to 47 s with the looser absolute tolerances, with the rail's mean and minimum within 10 uV of the first run and VCON within 20 uV (scratch runs on this machine, lightly loaded; under a load of 11 on its 8 cores the same pair took 176 s and 140 s). abstol 1e-9 with vntol 1e-4, or chgtol 1e-15 added, was slower.
-- regulate starts from each corner's settled state, so it now runs 1.39 us and measures 96 RF cycles after 104, which hold whole selector periods at every rate. dc_trim measures 32 RF cycles after its three loop time constants.
+- regulate starts from each corner's settled state, so it now runs 1.56 us and measures 96 RF cycles after 128 (about three loop time constants), which hold whole selector periods at every rate. It was lengthened from a first cut of 1.39 us, measured after 104 cycles, to give a rail seeded at the corner's vdd more time to settle; no CI run used the first cut. dc_trim measures 32 RF cycles after its three loop time constants.
 
 The CI run of 05d4abb, on the extracted core and on this 8-core machine with a few hand runs beside it, took 40 minutes and 253 CPU-minutes (user time of .ci/run). The run of 5e0cd21 took 39 minutes and 245 CPU-minutes, and the run of c4ef57c, which adds the RTL bench and its fault, took 36 minutes and 234 CPU-minutes with no other job beside it, inside the aim of 60 minutes and about 240 CPU-minutes. A 2-core machine would need about two hours for the same CPU time. The wall time of each run, from its deck's and its log's time stamps, was:
 
