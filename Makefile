@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout signoff check regulate pfm crossings clean
+.PHONY: setup test layout vectors signoff check regulate pfm crossings clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -23,6 +23,10 @@ test: setup
 # Core blocks as GDS
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
+
+# RTL vectors for the pfm_logic bench
+vectors:
+	$(PYTHON_EXE) scripts/pfm_vectors.py
 
 # Every configuration through signoff
 signoff: setup layout

@@ -63,6 +63,11 @@ let failures = 0
 let wake_delay_ps = 0
 let power_uw = 0
 
+* Write every sampled bit for the comparison with the RTL vectors. A line holds
+* the case, the cycle k, wake at 2 ns and 6 ns, then r144, r36 and r18 at 3.2 ns.
+* '-' marks a bit that the run does not check.
+echo "# pfm_logic samples: case cycle wake_2ns wake_6ns r144 r36 r18" > pfm_logic_samples.txt
+
 * Each run checks wake in every cycle 2 ns after the clk rising edge and 6 ns
 * after it (held through the low phase), and the rate code r144*4 + r36*2 + r18
 * 3.2 ns after it, just before the count moves. The rate bits settle during
@@ -91,6 +96,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run1 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 1 mismatches: $&f"
@@ -115,6 +126,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run2 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 2 mismatches: $&f"
@@ -138,6 +155,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run3 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 3 mismatches: $&f"
@@ -165,6 +188,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run4 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 4 mismatches: $&f"
@@ -189,6 +218,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run5 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 5 mismatches: $&f"
@@ -212,6 +247,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run6 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 6 mismatches: $&f"
@@ -235,6 +276,12 @@ while k < length(ewake)
   let h = v(vdd)[i]/2
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne ewake[k]) + ((v(wake)[j] gt h) ne ewake[k]) + (code ne erate[k])*(erate[k] lt 8)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run7 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 7 mismatches: $&f"
@@ -263,12 +310,27 @@ while k < 300
   let i = floor((tedge + k*tper + 2n)/100p + 0.5)
   let j = floor((tedge + k*tper + 6n)/100p + 0.5)
   let f = f + (v(vdd)[i] ge 0.7)*(v(wake)[i] lt v(vdd)[i]/2) + (v(vdd)[j] ge 0.7)*(v(wake)[j] lt v(vdd)[j]/2)
+  let wa = v(wake)[i] ge v(vdd)[i]/2
+  let wb = v(wake)[j] ge v(vdd)[j]/2
+  set wake_2ns = "-"
+  set wake_6ns = "-"
+  if v(vdd)[i] ge 0.7
+    set wake_2ns = "$&wa"
+  end
+  if v(vdd)[j] ge 0.7
+    set wake_6ns = "$&wb"
+  end
+  echo "run8 $&k $wake_2ns $wake_6ns - - -" >> pfm_logic_samples.txt
   let k = k + 1
 end
 let i = length(v(vdd)) - 1
 let h = v(vdd)[i]/2
 let code = 4*(v(r144)[i] gt h) + 2*(v(r36)[i] gt h) + (v(r18)[i] gt h)
 let f = f + (code ne 4)
+let ba = v(r144)[i] gt h
+let bb = v(r36)[i] gt h
+let bc = v(r18)[i] gt h
+echo "run8 end - - $&ba $&bb $&bc" >> pfm_logic_samples.txt
 echo "run 8 mismatches: $&f"
 let const.failures = const.failures + f
 
@@ -284,12 +346,27 @@ while k < 300
   let i = floor((tedge + k*tper + 2n)/100p + 0.5)
   let j = floor((tedge + k*tper + 6n)/100p + 0.5)
   let f = f + (v(vdd)[i] ge 0.7)*(v(wake)[i] lt v(vdd)[i]/2) + (v(vdd)[j] ge 0.7)*(v(wake)[j] lt v(vdd)[j]/2)
+  let wa = v(wake)[i] ge v(vdd)[i]/2
+  let wb = v(wake)[j] ge v(vdd)[j]/2
+  set wake_2ns = "-"
+  set wake_6ns = "-"
+  if v(vdd)[i] ge 0.7
+    set wake_2ns = "$&wa"
+  end
+  if v(vdd)[j] ge 0.7
+    set wake_6ns = "$&wb"
+  end
+  echo "run9 $&k $wake_2ns $wake_6ns - - -" >> pfm_logic_samples.txt
   let k = k + 1
 end
 let i = length(v(vdd)) - 1
 let h = v(vdd)[i]/2
 let code = 4*(v(r144)[i] gt h) + 2*(v(r36)[i] gt h) + (v(r18)[i] gt h)
 let f = f + (code ne 4)
+let ba = v(r144)[i] gt h
+let bb = v(r36)[i] gt h
+let bc = v(r18)[i] gt h
+echo "run9 end - - $&ba $&bb $&bc" >> pfm_logic_samples.txt
 echo "run 9 mismatches: $&f"
 let const.failures = const.failures + f
 
@@ -322,6 +399,12 @@ while k < 72
   let on = (k - 4*floor(k/4)) eq 3
   let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
   let f = f + ((v(wake)[i] gt h) ne on) + ((v(wake)[j] gt h) ne on) + (code ne 2)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run10 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
   let k = k + 1
 end
 echo "run 10 mismatches: $&f"
