@@ -47,6 +47,8 @@ In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fe
 - The detector pMOS's drain coupled rail_ok up with a fast rail ramp. A 50 fF MIM and a stronger hysteresis device hold rail_ok low. Below about 0.7 V the clocked pull-down and keeper of the wake stage beat the forcing pMOS, so both are now cut by a device gated on rail_ok.
 - The flip-flop's clock-to-output is 1.0 to 1.9 ns at ss and 0 C (0.49 to 0.79 ns at tt), against 200 ps planned, and wake rises 551 ps after clk at ss (245 ps at tt), against 400 ps planned. The selector therefore counts falling clk edges and samples full and long mid-cycle, where they are stable.
 
+The pfm_logic deck also writes every bit that it samples to its run folder, and the bench's post script compares them with tests/cases/pfm_logic_vectors.txt, which `make vectors` generates by driving rtl/pfm_selector.sv with each run's preset state and its full, long and rail timing in clk cycles. The rate bits of the cycle in which the register settles after a step are not compared, and neither is wake while a ramped rail is below 0.7 V. In `signoff sim` runs of commit f739f58, 1727 bits at tt and 1699 at ss, 0 C and 1.3 V were compared and none differed (rtl_match).
+
 ## Cap and mismatch
 
 With the 1.17 ns cap the whole circuit regulated at tt without mismatch, but all three mismatch samples at tt (dc_trim, seeds 1 to 3) fell to about 0.8 V. In the traces the rail sagged, VCON fell, and the pulses grew until the switch gate stayed low for about 2.9 ns, long after rf had fallen below the rail, so the stage conducted in reverse. The cap sits near the peak of the charge against width at 1.45 V, so a transient that pushes VCON to its floor can reverse the loop's sign (design review C2).
