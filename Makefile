@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout signoff check regulate pfm crossings clean
+.PHONY: setup test layout signoff check regulate pfm crossings logic-flow clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -47,6 +47,10 @@ CROSSINGS := ss_70c_rf1v3,ff_0c_rf1v3,ss_0c_rc_low_rf1v3,ff_70c_rc_high_rf1v6
 crossings: setup layout
 	signoff sim signoff/crossings/crossings.toml comparator_block gate_driver_block \
 	  delay_latch_block power_switch_block window switch_off trim ota pfm_logic --corner $(CROSSINGS)
+
+# PFM selector through the stock OpenROAD flow, timed at slow and fast
+logic-flow:
+	$(PYTHON_EXE) scripts/logic_flow.py
 
 clean:
 	rm -rf build

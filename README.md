@@ -105,6 +105,7 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 | scripts/ | The trim command bench (`dc_trim.py`) |
 | layout/ | The drawing script of the core blocks (klayout.db) and its plotter |
 | rtl/ | SystemVerilog of the PFM selector, with its Icarus testbench in tests/logic and its command bench scripts/logic_bench.py |
+| flow/ | OpenROAD flow configuration and constraints of the PFM selector on sky130hd, run by scripts/logic_flow.py (`make logic-flow`) |
 | signoff/ | The signoff configurations (whole circuit and each drawn block), the locked limits, the crossings configuration and the pending list |
 | tests/ | Unit tests and the planted faults |
 | doc/ | Architecture of the pulse path, design review, design notes |
