@@ -53,7 +53,7 @@ The whole-circuit and block figures below come from the CI run of commit 05d4abb
 
 On the schematic with the 56 um switch, the rail regulated at each corner that was run: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 % at the five corners. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (Design notes, section Drawn core).
 
-At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) and the logic flow rows (setup and hold slack, routing) have no bench yet. The PFM selector's RTL passes its self-checking Icarus testbench (logic_bench 0 failures, logic_reset 0 unknown outputs, CI run of c4ef57c), and the planted fault step_down_inverted is caught there.
+At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) have no bench yet. The PFM selector's RTL, taken through the stock OpenROAD flow on sky130hd, meets the logic flow rows with 0.1775 ns of setup and 0.1603 ns of hold slack over the slow and fast Liberty corners and no routing or antenna violations (logic_flow, signoff sim of commit f748125; Design notes, section Logic flow). The PFM selector's RTL passes its self-checking Icarus testbench (logic_bench 0 failures, logic_reset 0 unknown outputs, CI run of c4ef57c), and the planted fault step_down_inverted is caught there.
 
 ### Drawn blocks
 

@@ -175,3 +175,34 @@ The hold device from the rail and the trip node's own reset keep the reverse cha
 | pfm_logic | 0 failures | 0 | met |
 
 The cap ends the pulse after an RC of a poly resistor and a MIM, whose corner is independent of the transistors'. A long RC with fast devices, or with devices slowed by heat at ss, holds the switch on after the node has fallen below the rail, and a short RC with slow devices ends the pulse almost before it starts. The cap must track the devices' speed, for example with its charging current taken from a device of the driver's own kind, before these crossings can be met (signoff/pending, corner_crossings). The OTA gives 26.6 to 28.6 dB at the crossings.
+
+## Logic flow
+
+`make logic-flow` takes rtl/pfm_selector.sv through the stock OpenROAD flow on sky130hd, from synthesis to detailed routing, with two threads and the router's seed fixed at 1. Its configuration and constraints are in flow/pfm_selector. The script then extracts the routed design with OpenRCX and times it in OpenROAD at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd, one corner in each session, with a 5 % derate early and late. It prints the worst setup and hold slack over both corners and the router's DRC and antenna violations. Under `signoff sim` or `signoff run` the work goes to the bench's own folder, and otherwise to build/logic_flow.
+
+The figures below come from `signoff sim signoff/rectifier.toml logic_flow` on commit f748125.
+
+| Figure | Value |
+|---|---|
+| Die, core | 60 x 60 um, 49.2 x 49.0 um |
+| Cells after synthesis | 45 (562 um2, 12 flip-flops) |
+| Cells after routing, without taps and fill | 60 (design area 743 um2, 31 % of the core) |
+| Worst setup slack | 0.1775 ns, slow corner, wake output |
+| Worst hold slack | 0.1603 ns, fast corner, count[0] to itself |
+| DRC and antenna violations | 0 |
+| CPU time of the script | 115 s |
+
+The core is larger than the cells need because it must span the platform's met4 and met5 straps (27.2 um pitch).
+
+The port budgets count from the clk pin, because the latches use clk as it enters the block. The clock tree's 0.51 to 0.55 ns at the slow corner is therefore charged to the selector.
+
+| Port | Budget | Reason |
+|---|---|---|
+| full, long | settled 2.0 ns after the clk rising edge, captured at the falling edge | the latches set them during or just after the pulse |
+| rail_ok | recovery as full and long, no removal check | it rises at any phase of clk, and only count[0] leaves its reset state at the first edge |
+| wake | valid 2.5 ns after the clk rising edge | the rfn latch samples it onto armed while rfn is low, in the first half-cycle |
+| r144, r36, r18 | valid within the half cycle after the clk falling edge | only the benches read them |
+
+With wake at 2.0 ns, as the RTL testbench samples it, the slow corner missed by 0.11 ns. The path is 0.55 ns of clock tree, 1.16 ns of a dfstp_1 and 0.20 ns of output buffer, and repair could not shorten it. A larger flip-flop made it worse (dfstp_2 -0.15 ns, dfstp_4 -0.29 ns). Budgets counted from the mean clock arrival at the registers moved the miss to the flags at the falling edge (-0.29 ns).
+
+Note that the Liberty corners are at 1.60 and 1.95 V, while the selector runs from the 1.0 V rail. The PDK has no sky130_fd_sc_hd view below 1.28 V. The flow therefore shows that the RTL maps, routes and meets its port budgets in standard cells, but not that a cell version would work in the rectifier. wake leaves the routed block 2.12 ns after clk at the slow corner, against 551 ps for the transistor selector's wake stage at ss (section PFM selector).
