@@ -18,6 +18,7 @@ from dinrex import model, trim  # noqa: E402
 RAIL_V = 1.0
 LOAD_A = 100e-6
 STEP_LOADS_A = (8e-6, 80e-6)
+REGULATION_LOADS_A = (8e-6, 20e-6, 40e-6, 60e-6, 80e-6, 100e-6)
 MARGIN_LOADS_A = (8e-6, 80e-6, 100e-6)
 
 # VCON levels of the charge bench, one RF cycle each after three at the first
@@ -267,6 +268,14 @@ def loop(work):
     rail, rate_dc = model.dc_output(blocks, LOAD_A)
     code = trim.pick_code(rail)
     print(f"model: least margin at {1e6 * load:.0f} uA and {rate} MHz")
+
+    # Load regulation, too long for the whole circuit in CI
+    for load_a in REGULATION_LOADS_A:
+        try:
+            rail_load, rate_load = model.dc_output(blocks, load_a)
+            print(f"model: load regulation, {1e6 * load_a:.0f} uA: {rail_load:.4f} V at {rate_load} MHz")
+        except model.ModelError as error:
+            print(f"model: load regulation, {1e6 * load_a:.0f} uA: no figure ({error})")
     print(f"model: rail noise up to {1e-3 * f_cross:.1f} kHz, estimate from .noise, "
           f"{1e6 * noise:.1f} uV rms")
     print(f"model: DC {rail:.4f} V at {rate_dc} MHz, trim code {code}, "

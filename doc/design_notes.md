@@ -208,3 +208,28 @@ The port budgets count from the clk pin, because the latches use clk as it enter
 With wake at 2.0 ns, as the RTL testbench samples it, the slow corner missed by 0.11 ns. The path is 0.55 ns of clock tree, 1.16 ns of a dfstp_1 and 0.20 ns of output buffer, and repair could not shorten it. A larger flip-flop made it worse (dfstp_2 -0.15 ns, dfstp_4 -0.29 ns). Budgets counted from the mean clock arrival at the registers moved the miss to the flags at the falling edge (-0.29 ns).
 
 Note that the Liberty corners are at 1.60 and 1.95 V, while the selector runs from the 1.0 V rail. The PDK has no sky130_fd_sc_hd view below 1.28 V. The flow therefore shows that the RTL maps, routes and meets its port budgets in standard cells, but not that a cell version would work in the rectifier. wake leaves the routed block 2.12 ns after clk at the slow corner, against 551 ps for the transistor selector's wake stage at ss (section PFM selector).
+
+## Loop model
+
+dinrex/model.py describes the loop from block readings that the `model` and `model_dc` benches make at each corner (scripts/model_bench.py with the decks in benches/model). The charge bench steps VCON through 25 levels, one RF cycle each, with both halves armed and the rail held at 1.0 V, and reads the net charge into the rail in each cycle, the up switch's reverse charge, its on-time and the full and long flags. The OTA bench reads the divider and OTA from the rail to VCON, loaded by both latches, as a DC sweep, an .ac run at the 100 uA operating point and a .noise run. The selector and rail MIM benches give the selector's rail current and the rail capacitance.
+
+- The first charge bench held each level for two cycles and measured the second. One cycle a level, set a quarter cycle ahead while the up node is low, gave the same charge within 0.2 pC at tt and let 25 levels run in the time of 13.
+- A two-pole, one-zero fit of the OTA's response, weighted by 1/|H|, followed the feedthrough above 25 MHz and missed the DC gain by three times. The margins now use the measured points directly, and the transient model uses a one-zero, three-pole fit up to 5 MHz (within 1.3 % at tt), read as the input pole, the transconductor and the output network.
+- The first transient model ran the fitted response as a linear state space. When a load step clipped VCON, its states wound up and the rail ran away in a limit cycle. The network's two nodes are now clipped at the rails, and the transconductor's current saturates at the tail current (about 2 n kT/q of input, with n = 1.5).
+- KLU does not run .noise in ngspice 45, so the OTA deck switches to the sparse solver for it.
+
+At ss, 0 C and 1.3 V the drawn latch's pulse carries less than the control draws at every VCON, and at ss, 0 C and 1.6 V VCON cannot end the pulse before 2.27 pC (charge bench), so no VCON carries 100 uA at 144 MHz and the model prints no figure at either ss corner. This agrees with regulate there.
+
+model_dc starts its whole-circuit run from the model's own operating point (rail and VCON) and reads 32 RF cycles after 64, so the run is short. Started there, it reads the model's DC output only if the circuit holds it, and a rail that moves by more than 1 mV inside the window gives no figure.
+
+## Compensation
+
+With the first compensation (Rc 800 um of res_high_po, Cc 22.2 um square) the model gave 22 degrees of phase margin at tt and 17 to 28 degrees at ff, 70 C (model bench on commit 4ad83ec). The loop crosses over at about 1.5 MHz at 144 MHz, above the output pole that Rc makes with the 134 fF of the latches' starving gates on VCON (1.3 MHz), because the charge a cycle falls by about 30 pC/V around the operating point. At 18 MHz the same loop crosses over about six times lower.
+
+Seven pairs of Rc and Cc were compared on the OTA's .ac run with each corner's charge table (scratch runs, tt and both ff corners). Halving Rc and quadrupling Cc gave 44 to 46 degrees. Rc of 300 um with Cc of 62.8 um square (about 7.9 pF) puts the zero at 67 kHz at tt and the output pole above 2 MHz, and gave 57, 51 and 56 degrees at tt and the two ff corners. The model bench then gave 56.6, 52.3 and 52.7 degrees. A Cc of 70 um square gave the same within 3 degrees for 24 % more area.
+
+With the new compensation, regulate gave 2.79 mV at tt and 1.45 V (2.7 mV before), 14.1 mV at ff, 70 C and 1.6 V (13.7 mV), and settled at ff, 70 C and 1.3 V, where the window had still been moving: 17.6 mV (scratch signoff sim runs on the extracted core). The model's DC output there was within 1 mV of both.
+
+## PFM hunting
+
+The model steps the selector as the RTL does. At tt with 80 uA the selector should hold 144 MHz, but the operating VCON (0.702 V) sits just above the VCON below which the long flag is set (about 0.70 V, between charge levels 0.68 and 0.72 V). The selector therefore steps down to 36 MHz after two check periods, which cannot carry 80 uA, the rail falls by about 25 mV, full steps it back up, and the cycle repeats every 2 us or so. That hunting sets the model's load step figure at tt: 35.1 mV with the new compensation and 20.6 mV with the first. At both ff corners the figure is 10.0 and 21.8 mV. The long flag's threshold must sit at a pulse that 36 MHz could carry four times over, which is a change to the latch's on-time ramp (design review E3, C3).
