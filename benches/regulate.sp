@@ -10,6 +10,7 @@ iload vdd 0 100u
 save vdd vdd_ctl tankp tankn openp openn xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18
 + vpin_p#branch vpin_n#branch vsense_p#branch vsense_n#branch vctl#branch vclk#branch
 tran 50p 1.56u 0 50p
+wrdata regulate_wave.txt v(vdd) v(xdut.wake) v(xdut.vcon)
 
 * Check the window is settled and at one rate
 * The presets start the loop near its settled state, so about three loop time

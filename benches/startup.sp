@@ -12,6 +12,7 @@ rload vdd 0 10k
 save vdd xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18 xdut.xsw_up.enable xdut.xsw_dn.enable
 echo "startup: tran from 0 V to 6 us"
 tran 50p 6u 0 50p uic
+wrdata startup_wave.txt v(vdd) v(xdut.xsw_up.enable)
 
 * Final level and peak
 * A failed meas keeps the value it had, so each one starts from a value that

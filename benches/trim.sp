@@ -26,6 +26,7 @@ while code < 32
   alter @e4[gain] = floor(code/16) % 2
   dc vsup 0.8 1.2 0.5m
   meas dc vset when v(sen)=0.6
+  wrdata trim_code_{$&code}.txt v(sen)
   let setting[code] = vset
   let code = code + 1
 end
