@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout signoff check regulate pfm crossings clean
+.PHONY: setup test layout signoff check regulate pfm crossings plots clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -47,6 +47,11 @@ CROSSINGS := ss_70c_rf1v3,ff_0c_rf1v3,ss_0c_rc_low_rf1v3,ff_70c_rc_high_rf1v6
 crossings: setup layout
 	signoff sim signoff/crossings/crossings.toml comparator_block gate_driver_block \
 	  delay_latch_block power_switch_block window switch_off trim ota pfm_logic --corner $(CROSSINGS)
+
+# Datasheet plots from fresh runs at tt, or PLOTS_FLAGS=--reuse to redraw build/plots
+plots: setup layout
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	$(VENV)/bin/python doc/plots/make_plots.py $(PLOTS_FLAGS)
 
 clean:
 	rm -rf build

@@ -93,9 +93,11 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 
     make check
 
-`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
+`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make plots` runs regulate, startup and trim at tt and redraws the datasheet's plots from them, which takes about 40 minutes of one core. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
 
 ## Files
+
+If you are integrating Dinrex, start with Dinrex datasheet, in doc/. It gives the ports, the operating conditions, every row of the specification at each corner with the run behind it, the power and area, and what is not met yet.
 
 | Folder | Content |
 |---|---|
@@ -107,7 +109,8 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 | rtl/ | SystemVerilog of the PFM selector, with its Icarus testbench in tests/logic and its command bench scripts/logic_bench.py |
 | signoff/ | The signoff configurations (whole circuit and each drawn block), the locked limits, the crossings configuration and the pending list |
 | tests/ | Unit tests and the planted faults |
-| doc/ | Architecture of the pulse path, design review, design notes |
+| doc/ | Datasheet, architecture of the pulse path, design review, design notes |
+| doc/plots/ | The datasheet's plots with their script (`make_plots.py`), and the layout plots of the core blocks |
 
 ## Reference
 

@@ -1,0 +1,191 @@
+# Dinrex datasheet
+
+Dinrex is a 144 MHz resonant regulating rectifier on SKY130 for millimetre-sized neural implants. It takes the RF voltage across an on-chip coil's tank and delivers 1.0 V at 100 uA into its own 1 nF cap_mim_m3_1 decoupling capacitor. There is no LDO, because the rectifier regulates by itself. Each power pMOS conducts only while its tank node is above the rail, for a pulse whose width the error amplifier sets (PWM), and a selector of static flip-flops sets how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). A 5-bit trim code sets the rail in steps of 0.67 %.
+
+The block diagram and the pulse path are described in Dinrex architecture. The design is not signed off yet. The rows that are not met are listed under Open items, and you should read them before you rely on a figure at the slow or fast corner.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfp, rfn | inout | Tank nodes. Connect the coil between them, outside the core. The 50.9 pF tank MIM is inside. |
+| rfp_sense, rfn_sense | input | Comparator inputs. Tie them to rfp and rfn. |
+| vdd | inout | Regulated rail, 1.0 V. The 1 nF decoupling MIM is inside. |
+| vdd_ctl | input | Supply of the comparators, latches, OTA, divider and selector. Tie it to vdd. |
+| vss | ground | Ground and substrate. |
+| vref | input | Reference, 0.60 V. |
+| clk | input | 144 MHz clock, rising at the upward zero crossing of rfp - rfn. |
+| trim0 to trim4 | input | Trim code, static CMOS levels referred to vdd. |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| RF frequency | 144 MHz, set by the tank MIM and a 23.7 nH coil (Q 10 in the testbenches) |
+| RF amplitude at the pins | 1.3 to 1.6 V peak |
+| Load | 100 uA |
+| Rail | 1.0 V at trim code 16 |
+| Reference | 0.60 V |
+| Temperature | 0 to 70 C |
+
+Every row of the specification is judged at the five corners below. The rail column is the regulated band the corner assumes. It supplies the block testbenches and seeds the rail in the whole-circuit runs, which then set their own rail.
+
+| Corner | Process | Rail | Temperature | Resistors and capacitors | RF amplitude |
+|---|---|---|---|---|---|
+| tt | tt | 1.00 V | 27 C | typical | 1.45 V |
+| ss_0c_rf1v3 | ss | 0.97 V | 0 C | high | 1.3 V |
+| ss_0c_rf1v6 | ss | 0.97 V | 0 C | high | 1.6 V |
+| ff_70c_rf1v3 | ff | 1.03 V | 70 C | low | 1.3 V |
+| ff_70c_rf1v6 | ff | 1.03 V | 70 C | low | 1.6 V |
+
+## Using the IP
+
+Connect the coil between rfp and rfn and tie each sense pin to its tank node. Drive clk from the tank, so that it rises at the upward zero crossing of rfp - rfn, and supply vref at 0.60 V. The rail starts by itself from 0 V. A start-up switch on each tank node rectifies until the rail reaches about 0.9 V at tt, and then hands over to the regulated pulses.
+
+The rail moves by 0.67 % a trim code around code 16. To trim, read the rail at code 16 and set the code nearest to 16 + (1.0 V / reading - 1) / 0.0067. The trim routine in dinrex/ computes this code and refuses a reading that the 32 codes cannot correct.
+
+## Specification
+
+All whole-circuit figures below come from the CI run of commit 05d4abb. In that run the four drawn blocks (power_switch, gate_driver, comparator, delay_latch) are simulated from their extracted layouts, and the OTA, divider and PFM selector from their schematics, with estimated wire loads between the blocks. This is called the extracted core in the tables. The trim bench contains only the divider and the OTA, so its figures are from schematics. No figure comes from the Python model yet (see Model).
+
+### Regulation and power
+
+| Row | Limit | tt | ss_0c_rf1v3 | ss_0c_rf1v6 | ff_70c_rf1v3 | ff_70c_rf1v6 | Status |
+|---|---|---|---|---|---|---|---|
+| regulation_typical | at most 20 mV | 2.7 mV | | | | | met |
+| regulation | at most 50 mV | 2.7 mV | no figure, the rail collapses to 0.82 V | no figure, the rail is still moving in the window | no figure, the rail is still moving in the window | 13.7 mV | unmet |
+| ripple | at most 15 mV | 0.74 to 0.85 mV | no figure | no figure | no figure | 4.7 mV | unmet |
+| efficiency | at least 40 % | 29.2 % at 1.3 V, 22.3 % at 1.45 V, 21.4 % at 1.6 V | | | | | unmet |
+| control_power | at most 50 uW | 108.6 uW at 1.3 V, 161.7 uW at 1.45 V, 157.7 uW at 1.6 V | | | | | unmet |
+
+Every figure in this table is from the extracted core, regulate bench, CI run of 05d4abb. An empty cell is a corner that the row does not cover. regulation_typical, efficiency and control_power are judged at tt only, the last two at RF amplitudes of 1.3, 1.45 and 1.6 V. The CI record gives ripple as 0.74 to 4.7 mV over the runs that printed a figure. The tt figures, from the plotting runs at commit 881a68e (see Plots), are 0.74 to 0.85 mV at 1.3 to 1.6 V, so the 4.7 mV is the figure at ff_70c_rf1v6.
+
+The stretch rows gate nothing. ripple_stretch (at most 5.2 mV) is met where ripple has a figure, and efficiency_stretch (at least 54 %) is not met.
+
+### Start-up
+
+| Row | Limit | tt | ss_0c_rf1v3 | ss_0c_rf1v6 | ff_70c_rf1v3 | ff_70c_rf1v6 | Status |
+|---|---|---|---|---|---|---|---|
+| startup_time | at most 10 us | 2.10 us | no figure, the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | 5.05 us | 3.20 us | 2.03 us | unmet |
+| startup_peak | at most 1.1 V | 1.066 V | no figure | 1.120 V | 1.021 V | 1.085 V | unmet |
+
+The start-up runs from a discharged rail into 10 kOhm, at each corner's own RF amplitude. All figures are from the extracted core, startup bench, CI run of 05d4abb.
+
+### Pulse path
+
+| Row | Limit | tt | ss_0c_rf1v3 | ss_0c_rf1v6 | ff_70c_rf1v3 | ff_70c_rf1v6 | Status |
+|---|---|---|---|---|---|---|---|
+| window_reverse | at most 5 % | 2.24 % | 21.0 % | 21.0 % | -1.09 % | -1.09 % | unmet |
+| pfm_logic | 0 failures | 0 | 0 | 0 | 0 | 0 | met |
+
+window_reverse is measured at an RF amplitude of 1.3 V at every corner, so the two ss corners share one run and so do the two ff corners. A negative figure cannot pass a lone maximum. window_reverse is from the extracted core and pfm_logic from the schematic selector, both in the CI run of 05d4abb.
+
+### Rows recorded over the five corners
+
+For these rows the CI record gives the range over the five corners, not each corner's own figure.
+
+| Row | Limit | Figure over the five corners | Netlist | Status |
+|---|---|---|---|---|
+| trim_corrects_high | at least 8 % | 11.2 to 11.9 % | schematic (divider and OTA) | met |
+| trim_corrects_low | at least 8 % | 8.9 to 9.1 % | schematic (divider and OTA) | met |
+| trim_step | at most 10 mV | 6.9 to 7.3 mV | schematic (divider and OTA) | met |
+| switch_off_leak | at most 1 uA | 0.003 to 0.32 uA | extracted core | met |
+| rf_scaling | at most 0.5 % | 0.06 % or less | extracted core | met |
+
+All are from the CI run of 05d4abb. switch_off_leak counts the channel current into the rail with the power stage held off. The held-off stage also draws 16 to 19 uA from the rail through its bias and vmax selectors, which appears in the power table below. rf_scaling checks that the RF source of the testbench is scaled to the corner's amplitude, so it bears on the testbench rather than the IP.
+
+### Model and logic
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| load_step | at most 30 mV | not measured yet, the Python model does not exist yet | model | not built |
+| loop_stability | at least 45 deg | not measured yet, the Python model does not exist yet | model | not built |
+| model_agreement | at most 8 mV | not measured yet, the Python model and its model_dc bench do not exist yet | model | not built |
+| logic_bench | 0 failures | 0 | RTL in Icarus, CI run of c4ef57c | met |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run of c4ef57c | met |
+| logic_setup_slack | at least 0 ns | not measured yet, the OpenROAD flow for the selector does not exist yet | routed selector | not built |
+| logic_hold_slack | at least 0 ns | not measured yet, as above | routed selector | not built |
+| logic_route | 0 violations | not measured yet, as above | routed selector | not built |
+
+## Output error before and after trim
+
+The untrimmed error is the rail's distance from 1.0 V at code 16 (row regulation). The trimmed error is that distance at the corner after the trim routine has picked a code from one reading of the same sample at 27 C and 1.45 V, for three mismatch samples at each corner (row dc_trimmed, limit 20 mV). Both are from the extracted core, CI run of 05d4abb.
+
+| Corner | Untrimmed (regulate) | After trim, three samples (dc_trim) |
+|---|---|---|
+| tt | 2.7 mV | 1.0, 2.8 and 1.3 mV |
+| ss_0c_rf1v3 | no figure, the rail collapses to 0.82 V | no figure, the trimmed rail does not settle |
+| ss_0c_rf1v6 | no figure, the rail is still moving | 42.0, 46.0 and 47.1 mV, with VCON at the rail |
+| ff_70c_rf1v3 | no figure, the rail is still moving | no figure, the reading at 27 C does not settle in 0.9 us |
+| ff_70c_rf1v6 | 13.7 mV | no figure, the reading at 27 C does not settle in 0.9 us |
+
+On the schematic with the same 56 um switch, the rail regulated at every corner that was run (hand runs recorded in Design notes, section Switch width): 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss_0c_rf1v3 and 0.9815 V at ff_70c_rf1v3 (4 us runs from presets). The difference at ss comes from the drawn delay latch, which arms late at that corner (Design notes, section Drawn core).
+
+## Power at 144 MHz
+
+The selector holds 144 MHz at 100 uA at every corner. The control power at tt splits as follows.
+
+| Block | Power | Source |
+|---|---|---|
+| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V, schematic |
+| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V, schematic |
+| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V, schematic) less the two rows above |
+| Wiring of the drawn core | about 55 uW | control_uw on the extracted core (161.7 uW) against the schematic (105.6 uW), 1.45 V |
+| Gate drivers, from the rail | 2.8 uW | power fixture, schematic |
+| Held-off power stages, from the rail | 16 to 19 uW | switch_off, extracted core |
+
+## Area
+
+The four drawn blocks are placed twice each, once for each tank node. The OTA, divider and PFM selector are not drawn yet, and the space between blocks is not included.
+
+| Block | Area of one | Instances | Area |
+|---|---|---|---|
+| comparator | 461.5 um2 | 2 | 923.0 um2 |
+| gate_driver | 208.0 um2 | 2 | 416.0 um2 |
+| delay_latch | 62.3 x 31.2 um (1943.8 um2) | 2 | 3887.5 um2 |
+| power_switch | 3306.2 um2 | 2 | 6612.4 um2 |
+| Drawn core | | | 11839 um2 |
+
+The MIMs are built from 30 x 30 um cap_mim_m3_1 units. The tank capacitor uses 28 units (25,200 um2 of plate) and the decoupling capacitor 550 units (495,000 um2 of plate), so the capacitors need about 0.52 mm2 before the spacing between units is added. They dominate the area of the IP.
+
+## Plots
+
+The plots below are made by `make plots`, which runs regulate, startup and trim at tt with `signoff sim` and draws the PNGs with doc/plots/make_plots.py. Each plot's title names its bench, corner, netlist and commit. They come from runs at commit 881a68e on the extracted core (trim on the schematic divider and OTA), not from the CI run of 05d4abb. These runs gave the same figures at tt as CI: 2.67 mV of error, 0.85 mV of ripple, 22.3 % efficiency and 161.7 uW of control power at 1.45 V, and 7.22 mV for the largest trim step.
+
+![Efficiency against RF amplitude](plots/efficiency.png)
+
+Efficiency against RF amplitude at tt, from the pce_pct that regulate prints at 1.3, 1.45 and 1.6 V. In the same runs the rail's error was 8.27 mV at 1.3 V and 0.64 mV at 1.6 V.
+
+![Regulation transient](plots/regulation.png)
+
+The regulate run at tt and 1.45 V. The rail starts from the corner's settled state, and the shaded span is the window that regulate measures. The rate is 144 MHz times the selector's wake over the rail, averaged over eight RF cycles, as regulate computes its rate_mhz. wake stays high at 144 MHz, and the trace reads about 147 MHz because wake sits about 2 % above the rail. The black line is VCON averaged over the same eight cycles.
+
+![Start-up](plots/startup.png)
+
+Start-up from 0 V into 10 kOhm at tt. The grey trace is the up half's start-up enable, which falls at the hand-over to the regulated pulses.
+
+![Trim steps](plots/trim.png)
+
+The rail setting of the divider at each trim code, from the trim bench at tt. The bench finds the supply at which the divider's output equals 0.60 V, so it leaves out the OTA's systematic offset, which the divider's lower leg cancels in the whole circuit. Its code 16 therefore reads about 24 mV below 1.0 V.
+
+The layouts of the drawn blocks are in doc/plots (comparator_layout.png, gate_driver_layout.png, delay_latch_layout.png and power_switch_layout.png).
+
+## Model
+
+The Python model's figures (load_step, loop_stability and model_agreement) are added here when the model lands.
+
+## Open items
+
+The following rows and parts are not met or not built yet.
+
+- Regulation fails at ss, 0 C on the extracted core. At 1.3 V the rail collapses to 0.82 V with VCON at its floor, and at 1.6 V, as at ff, 70 C and 1.3 V, the rail is still moving at the measurement window. The drawn delay latch arms late at ss, 0 C (armed completes only to about 0.8 V before the trip), so the switch gate falls near the tank node's peak and the pulse carries little charge. With the schematic latch the rail regulated at ss, 0 C and 1.3 V. Ripple has no figure at the same three corners.
+- Efficiency is 21 to 29 % at tt against 40 %, and control power is 109 to 162 uW against 50 uW. The drawn latch's 185 fF of wiring and the trip nodes, which toggle at 144 MHz, take most of it.
+- The trimmed error meets its limit at tt only. At ss, 0 C and 1.6 V it is 42 to 47 mV with VCON at the rail, at ss, 0 C and 1.3 V the trimmed rail does not settle, and at ff, 70 C the reading does not settle within 0.9 us.
+- window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late, and -1.09 % at ff, 70 C, where the enabled cycle's reverse charge is below the idle cycle's. With the schematic latch it was 0.23 % at ss, 0 C.
+- Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic).
+- The Python model and its block benches are not built, so load_step, loop_stability and model_agreement have no figure. The model is to cover ripple, loop dynamics, PFM stepping, trim error and noise, with its parameters from block runs at each corner. A planted circuit fault that moves one of the model's figures is not built either.
+- The PFM selector has no routed layout yet, so the setup, hold and routing rows have no figure. The transistor selector's pfm_logic bench is not yet compared with vectors from the RTL testbench.
+- The whole circuit has run only at 144 MHz at 100 uA. The 36 and 18 MHz rates, the long flag's hunting range, and a late wake arming the first up half at ff, 70 C are not checked.
+- At the corner crossings outside the five corners (ss at 70 C, and ff at 70 C with high resistors and capacitors) window_reverse reaches 24.8 % and 38.8 %, because the cap's RC does not track the devices' speed.
+- The OTA gives 27 to 28 dB at every corner, against the 34 dB planned.
+- A brown-out, or a rail already charged when RF appears, can leave the OTA wound down with the start-up path released, and no testbench covers either case.
