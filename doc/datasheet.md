@@ -162,7 +162,7 @@ The regulate run at tt and 1.45 V. The rail starts from the corner's settled sta
 
 ![Start-up](plots/startup.png)
 
-Start-up from 0 V into 10 kOhm at tt. The grey trace is the up half's start-up enable, which falls at the hand-over to the regulated pulses.
+Start-up from 0 V into 10 kOhm at tt. The grey trace is the up half's start-up enable, which falls at the hand-over to the regulated pulses, at 0.81 us with the rail near 0.92 V. The rail then peaks at 1.066 V and stays within 20 mV of its final level from 2.10 us, as in CI.
 
 ![Trim steps](plots/trim.png)
 
