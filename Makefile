@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout vectors signoff check regulate pfm crossings logic-flow clean
+.PHONY: setup test layout vectors signoff check regulate pfm crossings logic-flow plots clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -55,6 +55,11 @@ crossings: setup layout
 # PFM selector through the stock OpenROAD flow, timed at slow and fast
 logic-flow:
 	$(PYTHON_EXE) scripts/logic_flow.py
+
+# Datasheet plots from fresh runs at tt, or PLOTS_FLAGS=--reuse to redraw build/plots
+plots: setup layout
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	$(VENV)/bin/python doc/plots/make_plots.py $(PLOTS_FLAGS)
 
 clean:
 	rm -rf build
