@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout vectors signoff check regulate pfm crossings logic-flow plots clean
+.PHONY: setup test layout vectors signoff check regulate pfm crossings logic-flow plots model-records clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -60,6 +60,10 @@ logic-flow:
 plots: setup layout
 	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
 	$(VENV)/bin/python doc/plots/make_plots.py $(PLOTS_FLAGS)
+
+# Trim error over temperature from the loop model, outside CI
+model-records: setup layout
+	$(PYTHON) scripts/model_records.py
 
 clean:
 	rm -rf build

@@ -125,6 +125,8 @@ In the whole circuit the drawn latch fails at ss and 0 C. In the window bench at
 
 At ss the pulse both starts late (armed low) and ends late (the extracted cap is slower than the schematic's), so arming, the gate's return and the cap's length have to be redesigned together.
 
+A fifth attempt, with the loop model's charge bench at hand, edited the extracted netlists (window and charge benches, scratch runs, not landed). With both devices of the arming pair made pfet_01v8_lvt of L 0.35 um, armed completed to the rail before the trip at ss, 0 C and the pulse carried 0.65 pC, but 71 % of it flowed back, because the gate returned late. Widening the armed_b inverter's pMOS in the driver from 4 to 12 um, so that the gate's hold device lifts the gate before the node falls through the rail, brought that to 36 %, and cutting the cap resistor from 60 to 48 um brought it to about zero. At ff, 70 C, however, the lvt trip-gated device turned on again while the end devices held armed low and cut the pulse to 0.35 pC. With the lvt device on wake_b only, the wider armed_b pMOS and the 48 um cap, window_reverse read 1.8 % at ss, 0 C, -0.2 % at tt and -1.1 % at ff, 70 C, with 0.57, 0.83 and 0.82 pC a pulse. But the charge bench at ss, 0 C and 1.3 V then gave at most 0.41 pC of net charge a cycle against the 0.79 pC that 100 uA and the control need, because an armed cycle's control draw (about 0.7 pC at ss, and 0.8 pC at tt) takes most of the forward charge, and at ss, 0 C and 1.6 V VCON could not bring the charge below 2.05 pC, because the VCON ramp is too slow there. The ss corners therefore need a lighter pulse path (the control draw) and a stronger VCON ramp as well as the arming, which is more than a change of device sizes.
+
 Magic extracts the cap and on-time resistors as res_high_po_0p35, whose model gives about 67 kOhm for l = 60 um where the schematic's generic res_high_po gives 55 kOhm, so the extracted cap ramp is about 20 % slower than the schematic's.
 
 ## Start-up
@@ -233,3 +235,5 @@ With the new compensation, regulate gave 2.79 mV at tt and 1.45 V (2.7 mV before
 ## PFM hunting
 
 The model steps the selector as the RTL does. At tt with 80 uA the selector should hold 144 MHz, but the operating VCON (0.702 V) sits just above the VCON below which the long flag is set (about 0.70 V, between charge levels 0.68 and 0.72 V). The selector therefore steps down to 36 MHz after two check periods, which cannot carry 80 uA, the rail falls by about 25 mV, full steps it back up, and the cycle repeats every 2 us or so. That hunting sets the model's load step figure at tt: 35.1 mV with the new compensation and 20.6 mV with the first. At both ff corners the figure is 10.0 and 21.8 mV. The long flag's threshold must sit at a pulse that 36 MHz could carry four times over, which is a change to the latch's on-time ramp (design review E3, C3).
+
+The transistor pfm_step bench at tt, with the new compensation (signoff sim of the tree that became bcc672f, extracted core, 17 minutes of CPU), read 0.9665 V before the step from 8 to 80 uA, because the rail had not settled from the bench's 18 MHz start, fell to 0.9300 V 1.3 us after the step and ended at 0.9897 V at 144 MHz. With the first compensation the same bench had dipped 5.4 mV (design notes, PFM stepping). The smaller OTA slew of the new compensation (its 1 uA tail into 7.9 pF) is the likely cause of the difference. In a transconductor with a tail-limited output, the slew rate at a fixed plateau gain and zero does not depend on the tail current, so a faster recovery needs a higher zero or a class-AB output stage.
