@@ -104,16 +104,22 @@ def rail_cap_line():
 
 # Readings
 
-def read_columns(path, count):
-    """Return time and count vectors from a wrdata file."""
+def load_wrdata(path, width):
+    """Return the rows of a wrdata file that must have width columns."""
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path.name} is garbled ({error})") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 2:
-        raise BenchError(f"{path.name} has {data.shape[1]} columns, {2 * count} expected")
+    if data.shape[1] != width or data.shape[0] < 2:
+        raise BenchError(f"{path.name} has {data.shape[1]} columns, {width} expected")
+    return data
+
+
+def read_columns(path, count):
+    """Return time and count vectors from a wrdata file."""
+    data = load_wrdata(path, 2 * count)
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
@@ -163,14 +169,7 @@ def ota_dc(path):
 
 def complex_columns(path, count):
     """Return frequency and complex vectors from a wrdata file of an .ac run."""
-    if not path.exists():
-        raise BenchError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled ({error})") from None
-    if data.shape[1] != 3 * count:
-        raise BenchError(f"{path.name} has {data.shape[1]} columns, {3 * count} expected")
+    data = load_wrdata(path, 3 * count)
     return data[:, 0], [data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i in range(count)]
 
 
