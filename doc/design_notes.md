@@ -237,3 +237,7 @@ With the new compensation, regulate gave 2.79 mV at tt and 1.45 V (2.7 mV before
 The model steps the selector as the RTL does. At tt with 80 uA the selector should hold 144 MHz, but the operating VCON (0.702 V) sits just above the VCON below which the long flag is set (about 0.70 V, between charge levels 0.68 and 0.72 V). The selector therefore steps down to 36 MHz after two check periods, which cannot carry 80 uA, the rail falls by about 25 mV, full steps it back up, and the cycle repeats every 2 us or so. That hunting sets the model's load step figure at tt: 35.1 mV with the new compensation and 20.6 mV with the first. At both ff corners the figure is 10.0 and 21.8 mV. The long flag's threshold must sit at a pulse that 36 MHz could carry four times over, which is a change to the latch's on-time ramp (design review E3, C3).
 
 The transistor pfm_step bench at tt, with the new compensation (signoff sim of the tree that became bcc672f, extracted core, 17 minutes of CPU), read 0.9665 V before the step from 8 to 80 uA, because the rail had not settled from the bench's 18 MHz start, fell to 0.9300 V 1.3 us after the step and ended at 0.9897 V at 144 MHz. With the first compensation the same bench had dipped 5.4 mV (design notes, PFM stepping). The smaller OTA slew of the new compensation (its 1 uA tail into 7.9 pF) is the likely cause of the difference. In a transconductor with a tail-limited output, the slew rate at a fixed plateau gain and zero does not depend on the tail current, so a faster recovery needs a higher zero or a class-AB output stage.
+
+## Model records
+
+`make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On commit e67009a (extracted core) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin at tt fell to 43.1 degrees at 0 C (8 uA at 144 MHz), against 56.6 degrees at 27 C. The model bench also prints the load regulation at each corner. At tt the rail read 0.9952, 0.9942, 0.9983, 0.9944, 0.9973 and 0.9972 V at 8, 20, 40, 60, 80 and 100 uA, with the selector at 36 MHz up to 40 uA and at 144 MHz above (scratch run of the model on the tt readings of the same commit's tree).
