@@ -240,4 +240,4 @@ The transistor pfm_step bench at tt, with the new compensation (signoff sim of t
 
 ## Model records
 
-`make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On commit e67009a (extracted core) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin at tt fell to 43.1 degrees at 0 C (8 uA at 144 MHz), against 56.6 degrees at 27 C. The model bench also prints the load regulation at each corner. At tt the rail read 0.9952, 0.9942, 0.9983, 0.9944, 0.9973 and 0.9972 V at 8, 20, 40, 60, 80 and 100 uA, with the selector at 36 MHz up to 40 uA and at 144 MHz above (scratch run of the model on the tt readings of the same commit's tree).
+`make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On commit e67009a (extracted core) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin at tt fell to 43.1 degrees at 0 C (8 uA at 144 MHz), against 56.6 degrees at 27 C. The model bench also prints the load regulation at each corner. At tt the rail read 0.9952, 0.9942, 0.9983, 0.9944, 0.9973 and 0.9972 V at 8, 20, 40, 60, 80 and 100 uA, with the selector at 36 MHz up to 40 uA and at 144 MHz above (the model run by hand on the tt block readings of the model bench on bcc672f).
