@@ -184,18 +184,15 @@ def log_value(log, name):
 
 def blocks_at_corner(work):
     """Simulate the blocks at this corner and return the model's readings."""
-    stop = STOP_CYCLES
-    params = dict(rail_v=RAIL_V, on_cycles=ON_CYCLES, stop_cycles=stop)
+    params = dict(rail_v=RAIL_V, on_cycles=ON_CYCLES, stop_cycles=STOP_CYCLES)
     run(work, "charge", deck("charge", "charge.inc", params, vcon_pwl=vcon_pwl()))
-    t, columns = read_columns(work / "charge_cycles.txt", 8)
-    table, delay = charge_table(t, columns, RAIL_V)
-    print("model: VCON (V), cycle charge (pC), reverse (pC), width (ns), full, long")
-    for row in zip(table.vcon_v, table.on_pc, table.reverse_pc, table.width_ns, table.full, table.long):
-        print("model:   %.2f %8.4f %8.4f %6.3f %d %d" % row)
-    print(f"model: idle cycle {table.idle_pc:.4f} pC, comparator delay {1e12 * delay:.1f} ps")
+    run(work, "selector", deck("selector", "selector.inc", dict(rail_v=RAIL_V)))
+    run(work, "rail_cap", deck("rail_cap", "rail_cap.inc", rail_cap=rail_cap_line()))
 
     # Static transfer, then the small signal at the 100 uA operating point
     dc_run = "dc vrail 0.9 1.1 0.0005\nwrdata ota_dc.txt v(vcon) i(vrail)"
+    run(work, "ota_dc", deck("ota_dc", "ota.inc", dict(rail_v=RAIL_V), runs=dc_run))
+    rail_op = operating_rail(work)
     ac_runs = "\n".join([
         "ac " + AC_FREQ,
         "wrdata ota_ac.txt v(vcon)",
@@ -204,44 +201,56 @@ def blocks_at_corner(work):
         "setplot noise1",
         "wrdata ota_noise.txt inoise_spectrum",
     ])
-    selector_log = run(work, "selector", deck("selector", "selector.inc", dict(rail_v=RAIL_V)))
-    selector_a = -log_value(selector_log, "rail_current")
+    run(work, "ota_ac", deck("ota_ac", "ota.inc", dict(rail_v=f"{rail_op:.6f}"), runs=ac_runs))
+    return read_blocks(work, float(os.environ.get("SIGNOFF_TEMP", "27")), report=True)
 
-    # Find the rail of the 100 uA operating point from a first static run
-    run(work, "ota_dc", deck("ota_dc", "ota.inc", dict(rail_v=RAIL_V), runs=dc_run))
+
+def static_readings(work):
+    """Return the charge table, comparator delay, static OTA and control current."""
+    t, columns = read_columns(work / "charge_cycles.txt", 8)
+    table, delay = charge_table(t, columns, RAIL_V)
     rail_dc, vcon_dc, ota_a = ota_dc(work / "ota_dc.txt")
+    selector_a = -log_value((work / "selector.log").read_text(), "rail_current")
+    return table, delay, rail_dc, vcon_dc, ota_a, selector_a
+
+
+def operating_rail(work):
+    """Return the rail at which the OTA holds the 100 uA operating VCON."""
+    table, delay, rail_dc, vcon_dc, ota_a, selector_a = static_readings(work)
     first = model.Blocks(table, model.Ota(rail_dc, vcon_dc, (1.0,), (1e-6,)), 1e-9,
                          ota_a + selector_a, delay)
     vcon_op = model.operating_vcon(first, LOAD_A, 144)
     if vcon_op is None:
         raise BenchError("no VCON carries 100 uA at 144 MHz")
-    rail_op = first.ota.rail_for(vcon_op)
-    run(work, "ota_ac", deck("ota_ac", "ota.inc", dict(rail_v=f"{rail_op:.6f}"), runs=ac_runs))
+    return first.ota.rail_for(vcon_op)
+
+
+def read_blocks(work, temp_c, report=False):
+    """Return the blocks and the rail-referred noise from a folder of block runs."""
+    table, delay, rail_dc, vcon_dc, ota_a, selector_a = static_readings(work)
     freq, (response,) = complex_columns(work / "ota_ac.txt", 1)
     band = freq <= FIT_MAX_HZ
     numerator, denominator = model.fit_ota(freq[band], response[band], *FIT_ORDER)
     ota = model.Ota(rail_dc, vcon_dc, numerator, denominator, tuple(freq), tuple(response))
-    thermal_v = 8.617e-5 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
-    input_range = 2 * SLOPE_FACTOR * thermal_v / DIVIDER_RATIO
-    network = model.OtaNetwork.from_fit(numerator, denominator, input_range)
-    cap = capacitance(work)
+    thermal_v = 8.617e-5 * (273.15 + temp_c)
+    network = model.OtaNetwork.from_fit(numerator, denominator,
+                                        2 * SLOPE_FACTOR * thermal_v / DIVIDER_RATIO)
+    cap = log_value((work / "rail_cap.log").read_text(), "rail_cap_f")
     noise_f, (noise_v,) = read_columns(work / "ota_noise.txt", 1)
-
-    print(f"model: OTA and divider {1e6 * ota_a:.2f} uA, selector {1e6 * selector_a:.2f} uA")
-    print(f"model: rail MIM {1e9 * cap:.4f} nF")
-    fit_error = np.abs(ota.fitted(freq[band]) / response[band] - 1).max()
-    print(f"model: A(0) {ota.dc_gain:.3f}, fit within {100 * fit_error:.1f} % up to "
-          f"{1e-6 * FIT_MAX_HZ:.0f} MHz; poles {1e-3 / (6.2832 * network.tau_in):.0f} kHz "
-          f"(input), zero {1e-3 / (6.2832 * network.tau_z):.0f} kHz")
     blocks = model.Blocks(table, ota, cap, ota_a + selector_a, delay, network)
+    if report:
+        print("model: VCON (V), cycle charge (pC), reverse (pC), width (ns), full, long")
+        for row in zip(table.vcon_v, table.on_pc, table.reverse_pc, table.width_ns, table.full,
+                       table.long):
+            print("model:   %.2f %8.4f %8.4f %6.3f %d %d" % row)
+        print(f"model: idle cycle {table.idle_pc:.4f} pC, comparator delay {1e12 * delay:.1f} ps")
+        print(f"model: OTA and divider {1e6 * ota_a:.2f} uA, selector {1e6 * selector_a:.2f} uA")
+        print(f"model: rail MIM {1e9 * cap:.4f} nF")
+        fit_error = np.abs(ota.fitted(freq[band]) / response[band] - 1).max()
+        print(f"model: A(0) {ota.dc_gain:.3f}, fit within {100 * fit_error:.1f} % up to "
+              f"{1e-6 * FIT_MAX_HZ:.0f} MHz; poles {1e-3 / (6.2832 * network.tau_in):.0f} kHz "
+              f"(input), zero {1e-3 / (6.2832 * network.tau_z):.0f} kHz")
     return blocks, (noise_f, noise_v)
-
-
-def capacitance(work):
-    """Return the rail MIM's capacitance from its own .ac run."""
-    text = deck("rail_cap", "rail_cap.inc", rail_cap=rail_cap_line())
-    log = run(work, "rail_cap", text)
-    return log_value(log, "rail_cap_f")
 
 
 # Commands

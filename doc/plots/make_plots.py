@@ -331,6 +331,60 @@ def plot_trim(runs, out):
          f"Rail setting against trim code, trim, tt, {netlist}, commit {commit_of(folder)}")
 
 
+def plot_model(runs, out):
+    """Draw the model's loop gain and load step from the model bench's block runs at tt."""
+    sys.path.insert(0, str(ROOT))
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model_bench
+    from dinrex import model
+
+    folder = run_folder(runs, "model")
+    work = folder / "spec" / "model" / "tt"
+    try:
+        blocks, _ = model_bench.read_blocks(work, 27.0)
+    except (model_bench.BenchError, model.ModelError, OSError) as error:
+        raise PlotError(f"{work}: {error}") from None
+    netlist = netlist_label(folder)
+    stamp = commit_of(folder)
+
+    # Loop gain at 100 uA, 144 MHz, and at 8 uA, 18 MHz
+    figure, (magnitude, phase) = new_figure(rows=2)
+    freq = model_bench.LOOP_FREQ
+    for load, rate in ((100e-6, 144), (8e-6, 18)):
+        gain = model.loop_gain(blocks, load, rate, freq)
+        if gain is None:
+            raise PlotError(f"the model has no operating point at {load * 1e6:.0f} uA and {rate} MHz")
+        margin, crossover = model.phase_margin(freq, gain)
+        label = f"{load * 1e6:.0f} uA, {rate} MHz: {margin:.0f} deg at {crossover / 1e3:.0f} kHz"
+        magnitude.loglog(freq, np.abs(gain), label=label)
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))
+    magnitude.axhline(1, color="black", linewidth=0.8)
+    magnitude.set_xlim(1e3, 1e8)
+    magnitude.set_ylim(1e-2, 1e4)
+    magnitude.set_ylabel("|loop gain|")
+    magnitude.legend(loc="upper right")
+    phase.axhline(-135, color="tab:red", linestyle="--", label="45 deg of margin")
+    phase.set_ylim(-300, 0)
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_ylabel("Phase (deg)")
+    phase.legend(loc="lower left")
+    save(figure, out / "model_loop.png", f"Loop gain, model bench, tt, {netlist}, commit {stamp}")
+
+    # Load step from 8 to 80 uA and back
+    figure, (rail_axis, rate_axis) = new_figure(rows=2)
+
+    def load_of(t):
+        return 80e-6 if 6e-6 <= t < 12e-6 else 8e-6
+
+    time, rails, _, rates = model.simulate(blocks, load_of, 18e-6)
+    rail_axis.plot(time * 1e6, rails, linewidth=0.8)
+    rail_axis.set_ylabel("Rail (V)")
+    rate_axis.plot(time * 1e6, rates, linewidth=0.8)
+    rate_axis.set_ylabel("Rate (MHz)")
+    rate_axis.set_xlabel("Time (us), 8 uA, 80 uA from 6 us, 8 uA from 12 us")
+    save(figure, out / "model_step.png", f"Load step, model, tt, {netlist}, commit {stamp}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder of the runs")
@@ -346,12 +400,14 @@ def main():
             simulate(runs, "trim", [])
             simulate(runs, "regulate", ["--at", "amp=" + ",".join(f"{amp:g}" for amp in AMPLITUDES)])
             simulate(runs, "startup", [])
+            simulate(runs, "model", [])
 
         # Draw every plot
         plot_efficiency(runs, out)
         plot_regulation(runs, out)
         plot_startup(runs, out)
         plot_trim(runs, out)
+        plot_model(runs, out)
     except PlotError as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1
