@@ -98,14 +98,14 @@ All are from the CI run of 05d4abb. switch_off_leak counts the channel current i
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| load_step | at most 30 mV | not measured yet, the Python model does not exist yet | model | not built |
-| loop_stability | at least 45 deg | not measured yet, the Python model does not exist yet | model | not built |
-| model_agreement | at most 8 mV | not measured yet, the Python model and its model_dc bench do not exist yet | model | not built |
+| load_step | at most 30 mV | 35.1 mV at tt, 10.0 and 21.8 mV at ff, 70 C, no figure at ss, 0 C | model, extracted core, bcc672f | unmet |
+| loop_stability | at least 45 deg | 56.6 deg at tt, 52.3 and 52.7 deg at ff, 70 C, no figure at ss, 0 C | model, extracted core, bcc672f | unmet |
+| model_agreement | at most 8 mV | 0.07 mV at tt, no figure at ss, 0 C | model against the whole circuit, extracted core, 4ad83ec | unmet |
 | logic_bench | 0 failures | 0 | RTL in Icarus, CI run of c4ef57c | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run of c4ef57c | met |
-| logic_setup_slack | at least 0 ns | not measured yet, the OpenROAD flow for the selector does not exist yet | routed selector | not built |
-| logic_hold_slack | at least 0 ns | not measured yet, as above | routed selector | not built |
-| logic_route | 0 violations | not measured yet, as above | routed selector | not built |
+| logic_setup_slack | at least 0 ns | 0.1775 ns | routed selector, sky130hd slow and fast corners, 5 % derate, f748125 | met |
+| logic_hold_slack | at least 0 ns | 0.1603 ns | as above | met |
+| logic_route | 0 violations | 0 | as above | met |
 
 ## Output error before and after trim
 
@@ -172,7 +172,25 @@ The layouts of the drawn blocks are in doc/plots (comparator_layout.png, gate_dr
 
 ## Model
 
-The Python model's figures (load_step, loop_stability and model_agreement) are added here when the model lands.
+The loop model (dinrex/model.py) takes its parameters from block runs that the model and model_dc benches make at each corner on the extracted core: the net charge into the rail in an RF cycle against VCON (25 levels, both halves armed, rail at 1.0 V), the reverse charge, on-time and flags of each pulse, the divider and OTA from the rail to VCON (DC sweep, .ac and .noise), the selector's rail current and the rail MIM. From these it gives the operating VCON at each load and rate, the loop gain and its phase margin, the ripple of one pulse pair on the rail cap, the rail under a load step with the selector stepping as its RTL does, the DC output, and the rail noise. The noise is an estimate from .noise of the OTA and divider, integrated up to the loop's crossover, because ngspice has no periodic noise analysis.
+
+| Figure | tt | ff, 70 C, 1.3 V | ff, 70 C, 1.6 V | ss, 0 C |
+|---|---|---|---|---|
+| Least phase margin (loop_stability, at least 45 deg) | 56.6 deg | 52.3 deg | 52.7 deg | no operating point |
+| Crossover at 100 uA, 144 MHz | 1.09 MHz | 1.21 MHz | 1.75 MHz | |
+| Load step 8 to 80 uA and back (load_step, at most 30 mV) | 35.1 mV | 10.0 mV | 21.8 mV | no operating point |
+| Rail noise up to the crossover, estimate | 134 uV rms | 46 uV rms | 171 uV rms | |
+| DC output, model | 0.9972 V | 0.9834 V | 0.9868 V | |
+
+These come from the model bench on the extracted core at bcc672f (signoff sim). At both ss, 0 C corners no VCON carries 100 uA at 144 MHz with the drawn latch (see Open items), so the model prints no figure there. The least margin is at 8 uA and 144 MHz at tt and ff, 70 C, 1.6 V, and at 8 uA and 36 MHz at ff, 70 C, 1.3 V.
+
+At tt the load step is set by hunting. At 80 uA the operating VCON sits at the threshold of the long flag, so the selector steps down to 36 MHz, which cannot carry 80 uA, the rail falls by about 25 mV and full steps it back up (see the plot).
+
+![Loop gain](plots/model_loop.png)
+
+![Load step](plots/model_step.png)
+
+The model also gives the records that are too long for the whole circuit in CI (`make model-records`, extracted core at e67009a). With the code that the 27 C reading picks held at 0 and 70 C, the rail at tt reads 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C. Between 8 and 100 uA the rail at tt stays between 0.9942 and 0.9983 V, with the selector at 36 MHz up to 40 uA.
 
 ## Open items
 
@@ -183,8 +201,8 @@ The following rows and parts are not met or not built yet.
 - The trimmed error meets its limit at tt only. At ss, 0 C and 1.6 V it is 42 to 47 mV with VCON at the rail, at ss, 0 C and 1.3 V the trimmed rail does not settle, and at ff, 70 C the reading does not settle within 0.9 us.
 - window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late, and -1.09 % at ff, 70 C, where the enabled cycle's reverse charge is below the idle cycle's. With the schematic latch it was 0.23 % at ss, 0 C.
 - Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic).
-- The Python model and its block benches are not built, so load_step, loop_stability and model_agreement have no figure. The model is to cover ripple, loop dynamics, PFM stepping, trim error and noise, with its parameters from block runs at each corner. A planted circuit fault that moves one of the model's figures is not built either.
-- The PFM selector has no routed layout yet, so the setup, hold and routing rows have no figure. The transistor selector's pfm_logic bench is not yet compared with vectors from the RTL testbench.
+- The model's rows have no figure at ss, 0 C, where no VCON carries 100 uA with the drawn latch. At tt the load step reads 35.1 mV against 30 mV, because the selector hunts between 144 and 36 MHz at 80 uA (the long flag's threshold sits at the 80 uA pulse), and the OTA's compensation, moved to give 45 degrees of margin, slews slowly.
+- The routed selector (logic flow) is timed with the sky130_fd_sc_hd Liberty at 1.60 and 1.95 V, because the PDK has no view at the 1.0 V rail, so it shows that the RTL maps and routes, not that a cell version would work on the rail.
 - The whole circuit has run only at 144 MHz at 100 uA. The 36 and 18 MHz rates, the long flag's hunting range, and a late wake arming the first up half at ff, 70 C are not checked.
 - At the corner crossings outside the five corners (ss at 70 C, and ff at 70 C with high resistors and capacitors) window_reverse reaches 24.8 % and 38.8 %, because the cap's RC does not track the devices' speed.
 - The OTA gives 27 to 28 dB at every corner, against the 34 dB planned.
