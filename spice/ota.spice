@@ -18,13 +18,9 @@ XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Compensation
-* The loop crosses over at about 1 MHz at 144 MHz and 100 kHz at 18 MHz, so
-* the zero sits near 66 kHz, and Rc is short enough that the output pole on
-* the latches' 134 fF of starving gates stays above 2 MHz. The first values
-* (l = 800 um, 22.2 um square) left 22 degrees at tt (model bench).
-XRC out comp vss sky130_fd_pr__res_high_po w=0.35 l=300
-XCC comp vss sky130_fd_pr__cap_mim_m3_1 w=62.8 l=62.8
+* Compensation: pole at the output, zero near a fifth of crossover
+XRC out comp vss sky130_fd_pr__res_high_po w=0.35 l=800
+XCC comp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Hold at the rail during start-up
 * While the rail is low the divider reads below vref and the output sits at

@@ -98,8 +98,8 @@ All are from the CI run of 05d4abb. switch_off_leak counts the channel current i
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| load_step | at most 30 mV | 35.1 mV at tt, 10.0 and 21.8 mV at ff, 70 C, no figure at ss, 0 C | model, extracted core, bcc672f | unmet |
-| loop_stability | at least 45 deg | 56.6 deg at tt, 52.3 and 52.7 deg at ff, 70 C, no figure at ss, 0 C | model, extracted core, bcc672f | unmet |
+| load_step | at most 30 mV | 20.6 mV at tt, 7.6 and 17.6 mV at ff, 70 C, no figure at ss, 0 C | model, extracted core, 4ad83ec | unmet |
+| loop_stability | at least 45 deg | 22.1 deg at tt, 28.3 and 17.4 deg at ff, 70 C, no figure at ss, 0 C | model, extracted core, 4ad83ec | unmet |
 | model_agreement | at most 8 mV | 0.07 mV at tt, no figure at ss, 0 C | model against the whole circuit, extracted core, 4ad83ec | unmet |
 | logic_bench | 0 failures | 0 | RTL in Icarus, CI run of c4ef57c | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run of c4ef57c | met |
@@ -176,15 +176,15 @@ The loop model (dinrex/model.py) takes its parameters from block runs that the m
 
 | Figure | tt | ff, 70 C, 1.3 V | ff, 70 C, 1.6 V | ss, 0 C |
 |---|---|---|---|---|
-| Least phase margin (loop_stability, at least 45 deg) | 56.6 deg | 52.3 deg | 52.7 deg | no operating point |
-| Crossover at 100 uA, 144 MHz | 1.09 MHz | 1.21 MHz | 1.75 MHz | |
-| Load step 8 to 80 uA and back (load_step, at most 30 mV) | 35.1 mV | 10.0 mV | 21.8 mV | no operating point |
-| Rail noise up to the crossover, estimate | 134 uV rms | 46 uV rms | 171 uV rms | |
+| Least phase margin (loop_stability, at least 45 deg) | 22.1 deg | 28.3 deg | 17.4 deg | no operating point |
+| Crossover at 100 uA, 144 MHz | 1.56 MHz | 1.91 MHz | 2.45 MHz | |
+| Load step 8 to 80 uA and back (load_step, at most 30 mV) | 20.6 mV | 7.6 mV | 17.6 mV | no operating point |
+| Rail noise up to the crossover, estimate | 155 uV rms | 178 uV rms | 199 uV rms | |
 | DC output, model | 0.9972 V | 0.9834 V | 0.9868 V | |
 
-These come from the model bench on the extracted core at bcc672f (signoff sim). At both ss, 0 C corners no VCON carries 100 uA at 144 MHz with the drawn latch (see Open items), so the model prints no figure there. The least margin is at 8 uA and 144 MHz at tt and ff, 70 C, 1.6 V, and at 8 uA and 36 MHz at ff, 70 C, 1.3 V.
+These come from the model bench on the extracted core at 4ad83ec (signoff sim), whose OTA is the one in this release. At both ss, 0 C corners no VCON carries 100 uA at 144 MHz with the drawn latch (see Open items), so the model prints no figure there. The least margin is at 8 uA and 144 MHz at every corner that has one. The loop crosses over above the OTA's output pole, and a compensation with more margin made the start-up overshoot (design notes, Compensation).
 
-At tt the load step is set by hunting. At 80 uA the operating VCON sits at the threshold of the long flag, so the selector steps down to 36 MHz, which cannot carry 80 uA, the rail falls by about 25 mV and full steps it back up (see the plot).
+The load step at tt also shows hunting. At 80 uA the operating VCON sits at the threshold of the long flag, so the selector steps down to 36 MHz, which cannot carry 80 uA, the rail falls by about 20 mV and full steps it back up (see the plot).
 
 ![Loop gain](plots/model_loop.png)
 
@@ -201,7 +201,7 @@ The following rows and parts are not met or not built yet.
 - The trimmed error meets its limit at tt only. At ss, 0 C and 1.6 V it is 42 to 47 mV with VCON at the rail, at ss, 0 C and 1.3 V the trimmed rail does not settle, and at ff, 70 C the reading does not settle within 0.9 us.
 - window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late, and -1.09 % at ff, 70 C, where the enabled cycle's reverse charge is below the idle cycle's. With the schematic latch it was 0.23 % at ss, 0 C.
 - Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic).
-- The model's rows have no figure at ss, 0 C, where no VCON carries 100 uA with the drawn latch. At tt the load step reads 35.1 mV against 30 mV, because the selector hunts between 144 and 36 MHz at 80 uA (the long flag's threshold sits at the 80 uA pulse), and the OTA's compensation, moved to give 45 degrees of margin, slews slowly.
+- The model's rows have no figure at ss, 0 C, where no VCON carries 100 uA with the drawn latch. The loop's phase margin is 17 to 28 degrees against 45, because the loop crosses over above the OTA's output pole. Three compensations with more margin were tried, and the one that reached 52 to 57 degrees let the rail overshoot to 1.18 V at start-up (design notes, Compensation). At 80 uA the selector hunts between 144 and 36 MHz, because the long flag's threshold sits at the 80 uA pulse.
 - The routed selector (logic flow) is timed with the sky130_fd_sc_hd Liberty at 1.60 and 1.95 V, because the PDK has no view at the 1.0 V rail, so it shows that the RTL maps and routes, not that a cell version would work on the rail.
 - The whole circuit has run only at 144 MHz at 100 uA. The 36 and 18 MHz rates, the long flag's hunting range, and a late wake arming the first up half at ff, 70 C are not checked.
 - At the corner crossings outside the five corners (ss at 70 C, and ff at 70 C with high resistors and capacitors) window_reverse reaches 24.8 % and 38.8 %, because the cap's RC does not track the devices' speed.

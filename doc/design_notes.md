@@ -226,17 +226,19 @@ model_dc starts its whole-circuit run from the model's own operating point (rail
 
 ## Compensation
 
-With the first compensation (Rc 800 um of res_high_po, Cc 22.2 um square) the model gave 22 degrees of phase margin at tt and 17 to 28 degrees at ff, 70 C (model bench on commit 4ad83ec). The loop crosses over at about 1.5 MHz at 144 MHz, above the output pole that Rc makes with the 134 fF of the latches' starving gates on VCON (1.3 MHz), because the charge a cycle falls by about 30 pC/V around the operating point. At 18 MHz the same loop crosses over about six times lower.
+With the OTA's compensation as built (Rc 800 um of res_high_po, Cc 22.2 um square, zero at 197 kHz) the model gives 22.1 degrees of phase margin at tt and 28.3 and 17.4 degrees at ff, 70 C, 1.3 and 1.6 V (model bench on commit 4ad83ec). The loop crosses over at about 1.5 MHz at 144 MHz, above the output pole that Rc makes with the 134 fF of the latches' starving gates on VCON (1.3 MHz), because the charge a cycle falls by about 30 pC/V around the operating point. At 18 MHz the same loop crosses over about six times lower. The whole circuit still regulates with it, with 0.8 mV of ripple at tt. Three attempts at the 45 degrees of loop_stability were made, and none was kept.
 
-Seven pairs of Rc and Cc were compared on the OTA's .ac run with each corner's charge table (scratch runs, tt and both ff corners). Halving Rc and quadrupling Cc gave 44 to 46 degrees. Rc of 300 um with Cc of 62.8 um square (about 7.9 pF) puts the zero at 67 kHz at tt and the output pole above 2 MHz, and gave 57, 51 and 56 degrees at tt and the two ff corners. The model bench then gave 56.6, 52.3 and 52.7 degrees. A Cc of 70 um square gave the same within 3 degrees for 24 % more area.
+| Attempt | Model, least margin (tt, ff 1.3 V, ff 1.6 V) | Whole circuit |
+|---|---|---|
+| Rc halved, Cc four times the area | 46, 49 and 44 degrees (OTA .ac with each corner's charge table, scratch) | not run |
+| Rc 300 um, Cc 62.8 um square (about 7.9 pF, zero at 67 kHz) | 56.6, 52.3 and 52.7 degrees (model bench on bcc672f) | regulate unchanged within 0.4 mV at tt and ff, 70 C, 1.6 V, and settled at ff, 70 C, 1.3 V (17.6 mV). Start-up at tt peaked at 1.178 V and had not settled after 6 us, and at ss, 0 C, 1.6 V it peaked at 1.316 V. pfm_step at tt fell to 0.930 V after the step to 80 uA, against a 5.4 mV dip before |
+| the same, with the compensation node's start-up hold widened from 4 to 32 um | as above | start-up at tt peaked at 1.144 V and still had not settled after 6 us |
 
-With the new compensation, regulate gave 2.79 mV at tt and 1.45 V (2.7 mV before), 14.1 mV at ff, 70 C and 1.6 V (13.7 mV), and settled at ff, 70 C and 1.3 V, where the window had still been moving: 17.6 mV (scratch signoff sim runs on the extracted core). The model's DC output there was within 1 mV of both.
+The start-up runs show the cause (a 3 us run at tt with VCON and the compensation node saved). The hold devices cannot hold the compensation node at the rail below about 0.7 V of rail, where their gate drive is under threshold, and the OTA pulls it towards ground while the divider reads below the reference. At the hand-over, 0.8 us in, the 7.9 pF node was at 0.29 V. The OTA's 1 uA tail then slews it at about 0.13 V/us, and VCON can sit only I Rc, about 0.3 V, above it, so the pulses stayed long for more than a microsecond and carried the rail to 1.14 V. With 1 pF the node follows the rail within the hand-over. More margin therefore needs a start-up path that sets the compensation node at the hand-over (design review F2, F4), or an OTA whose output can slew faster than its tail current allows. The compensation was returned to its first values.
 
 ## PFM hunting
 
-The model steps the selector as the RTL does. At tt with 80 uA the selector should hold 144 MHz, but the operating VCON (0.702 V) sits just above the VCON below which the long flag is set (about 0.70 V, between charge levels 0.68 and 0.72 V). The selector therefore steps down to 36 MHz after two check periods, which cannot carry 80 uA, the rail falls by about 25 mV, full steps it back up, and the cycle repeats every 2 us or so. That hunting sets the model's load step figure at tt: 35.1 mV with the new compensation and 20.6 mV with the first. At both ff corners the figure is 10.0 and 21.8 mV. The long flag's threshold must sit at a pulse that 36 MHz could carry four times over, which is a change to the latch's on-time ramp (design review E3, C3).
-
-The transistor pfm_step bench at tt, with the new compensation (signoff sim of the tree that became bcc672f, extracted core, 17 minutes of CPU), read 0.9665 V before the step from 8 to 80 uA, because the rail had not settled from the bench's 18 MHz start, fell to 0.9300 V 1.3 us after the step and ended at 0.9897 V at 144 MHz. With the first compensation the same bench had dipped 5.4 mV (design notes, PFM stepping). The smaller OTA slew of the new compensation (its 1 uA tail into 7.9 pF) is the likely cause of the difference. In a transconductor with a tail-limited output, the slew rate at a fixed plateau gain and zero does not depend on the tail current, so a faster recovery needs a higher zero or a class-AB output stage.
+The model steps the selector as the RTL does. At tt with 80 uA the selector should hold 144 MHz, but the operating VCON (0.702 V) sits just above the VCON below which the long flag is set (about 0.70 V, between charge levels 0.68 and 0.72 V). The selector then steps down to 36 MHz after two check periods, which cannot carry 80 uA, the rail falls by about 25 mV, full steps it back up, and the cycle repeats every 2 us or so. The model's load step at tt reads 20.6 mV with the compensation as built and 35.1 mV with the slower compensation of the second attempt above. The long flag's threshold must sit at a pulse that 36 MHz could carry four times over, which is a change to the latch's on-time ramp (design review E3, C3).
 
 ## Model records
 
