@@ -163,6 +163,8 @@ A fault must fail a row that a short bench measures, because each fault reruns i
 
 The hold device from the rail and the trip node's own reset keep the reverse charge small in all three pulse-path slips, so these benches can't tell them apart from the design. The fault that is kept, trim_bits_crossed, crosses trim bits 3 and 4 at the divider's segment shorts. trim_step then reads 93.7 to 97.4 mV at the five corners against its 10 mV limit (signoff run --only faults on the working tree).
 
+The fault that moves a figure of the model, rail_cap_half, instances the rail MIM with 275 units instead of 550. The model reads the MIM from the top level, and its load step at tt grows from 20.6 to 33.7 mV against the 30 mV of the project row load_step_typical (the model run by hand on the tt block readings of the model bench on 4ad83ec with half the rail capacitance). A compensation cap of a tenth of its area was tried first. It took the margin from 22.1 to 6.6 degrees, but both fail the 45 degrees of loop_stability, and the load step grew only to 24.5 mV, so no row that passes could catch it.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, on the extracted core: ss at 70 C, ff at 0 C with the low rail (0.97 V), ss at 0 C with the resistors and capacitors at their low corner, and ff at 70 C with them at their high corner. It reads signoff/crossings/crossings.toml, which CI does not run. The run here took 1189 s of CPU.
