@@ -244,4 +244,4 @@ The model steps the selector as the RTL does. At tt with 80 uA the selector shou
 
 ## Model records
 
-`make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On commit e67009a (extracted core) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin at tt fell to 43.1 degrees at 0 C (8 uA at 144 MHz), against 56.6 degrees at 27 C. The model bench also prints the load regulation at each corner. At tt the rail read 0.9952, 0.9942, 0.9983, 0.9944, 0.9973 and 0.9972 V at 8, 20, 40, 60, 80 and 100 uA, with the selector at 36 MHz up to 40 uA and at 144 MHz above (the model run by hand on the tt block readings of the model bench on bcc672f).
+`make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On the tree of commit 579ace3 (extracted core, the OTA's first compensation) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin was 37.5, 22.1 and 18.6 degrees, and the load step 7.6 to 20.6 mV. The model bench also prints the load regulation at each corner. Between 8 and 100 uA the rail at tt stayed between 0.9962 and 0.9996 V, with the selector at 36 MHz at 8 and 20 uA and at 144 MHz above, and at 0 and 70 C it fell by 2.4 and 1.1 mV from 8 to 100 uA at 144 MHz.
