@@ -190,7 +190,7 @@ The load step at tt also shows hunting. At 80 uA the operating VCON sits at the 
 
 ![Load step](plots/model_step.png)
 
-The model also gives the records that are too long for the whole circuit in CI (`make model-records`, extracted core at e67009a). With the code that the 27 C reading picks held at 0 and 70 C, the rail at tt reads 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C. Between 8 and 100 uA the rail at tt stays between 0.9942 and 0.9983 V, with the selector at 36 MHz up to 40 uA.
+The model also gives the records that are too long for the whole circuit in CI (`make model-records`, extracted core, tree of 579ace3). With the code that the 27 C reading picks (16) held at 0 and 70 C, the rail at tt reads 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, so the trimmed error over temperature is +3.7 to -11.3 mV. Between 8 and 100 uA the rail at tt stays between 0.9962 and 0.9996 V, with the selector at 36 MHz at 8 and 20 uA and at 144 MHz above.
 
 ## Open items
 
