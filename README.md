@@ -32,12 +32,12 @@ Dinrex is a 144 MHz resonant regulating rectifier for millimetre-sized neural im
 
 ## Results
 
-The whole-circuit and block figures below come from the CI run of commit 05d4abb on this machine, with the four core blocks (power_switch, gate_driver, comparator, delay_latch) simulated from their extracted layouts and the OTA, divider and selector from their schematics. The top level's estimated wire loads between blocks stay in place. Figures marked schematic come from hand runs with `signoff sim --schematic` or from runs made before the layout was drawn, as named.
+The figures below come from the CI run of commit 0902065 on this machine, with the four core blocks (power_switch, gate_driver, comparator, delay_latch) simulated from their extracted layouts and the OTA, divider and selector from their schematics. The top level's estimated wire loads between blocks stay in place. Model figures come from the loop model with its parameters from block runs at the same corner (model and model_dc benches). Dinrex datasheet, in doc/, gives every row at each corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| regulation_typical | at most 20 mV | 2.7 mV (regulate) | tt, 1.45 V | met |
-| regulation | at most 50 mV | 2.7 mV at tt and 13.7 mV at ff, 70 C and 1.6 V; the rail collapses to 0.82 V at ss, 0 C and 1.3 V, and is still moving at the window at ss, 0 C and 1.6 V and at ff, 70 C and 1.3 V | every corner | unmet |
+| regulation_typical | at most 20 mV | 2.67 mV (regulate) | tt, 1.45 V | met |
+| regulation | at most 50 mV | 2.67 mV at tt and 13.7 mV at ff, 70 C and 1.6 V; the rail collapses at ss, 0 C and 1.3 V, and is still moving at the window at ss, 0 C and 1.6 V and at ff, 70 C and 1.3 V | every corner | unmet |
 | ripple | at most 15 mV | 0.74 to 4.7 mV where regulate prints a figure | every corner | unmet |
 | efficiency | at least 40 % | 29.2 % at 1.3 V, 22.3 % at 1.45 V, 21.4 % at 1.6 V | tt | unmet |
 | control_power | at most 50 uW | 108.6 uW at 1.3 V, 161.7 uW at 1.45 V, 157.7 uW at 1.6 V | tt | unmet |
@@ -45,15 +45,22 @@ The whole-circuit and block figures below come from the CI run of commit 05d4abb
 | trim_corrects_low | at least 8 % | 8.9 to 9.1 % | every corner | met |
 | trim_step | at most 10 mV | 6.9 to 7.3 mV | every corner | met |
 | dc_trimmed | at most 20 mV | 1.0, 2.8 and 1.3 mV after trim at tt; 42.0 to 47.1 mV at ss, 0 C and 1.6 V; no figure at ss, 0 C and 1.3 V or at ff, 70 C | every corner, 3 samples | unmet |
-| window_reverse | at most 5 % | 2.24 % at tt; 21.0 % at ss, 0 C; -1.09 % at ff, 70 C (window) | amp 1.3 V, every corner | unmet |
+| window_reverse | at most 5 % | 2.24 % at tt; 21.0 % at ss, 0 C; -1.09 % at ff, 70 C (window) | amp 1.3 V, every process corner | unmet |
 | switch_off_leak | at most 1 uA | 0.003 to 0.32 uA of channel current; the held-off stage draws 16 to 19 uA from the rail | every corner | met |
 | rf_scaling | at most 0.5 % | 0.06 % or less | every corner | met |
-| pfm_logic | 0 failures | 0 | every corner | met |
+| pfm_logic, rtl_match | 0 failures, 0 mismatched bits | 0 and 0 | every process corner | met |
 | startup_time, startup_peak | at most 10 us, at most 1.1 V | 2.10 us and 1.066 V at tt; 3.20 us and 1.021 V at ff, 70 C, 1.3 V; 2.03 us and 1.085 V at ff, 70 C, 1.6 V; 5.05 us and 1.120 V at ss, 0 C, 1.6 V; at ss, 0 C, 1.3 V the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | every corner | unmet |
+| loop_stability | at least 45 deg | 22.1 deg at tt, 28.3 and 17.4 deg at ff, 70 C; no operating point at ss, 0 C (model) | every corner | unmet |
+| load_step, load_step_typical | at most 30 mV | 20.6 mV at tt, 7.6 and 17.6 mV at ff, 70 C; no operating point at ss, 0 C (model) | every corner, and tt | unmet, and met at tt |
+| model_agreement | at most 8 mV | 0.07 mV at tt, 1.72 and 0.85 mV at ff, 70 C; no operating point at ss, 0 C (model against the whole circuit) | every corner | unmet |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (Icarus) | | met |
+| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, 0 violations | 0.1775 ns, 0.1603 ns, 0 (stock OpenROAD flow on sky130hd, slow and fast corners, 5 % derate) | | met |
 
-On the schematic with the 56 um switch, the rail regulated at each corner that was run: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 % at the five corners. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. With only the latch taken back to its schematic the same bench gives 0.49 pC and 0.23 % (Design notes, section Drawn core).
+CI ran the four planted faults and caught each: trim_bits_crossed (trim_step), rail_cap_half (load_step_typical, through the model), step_down_inverted (logic_bench) and, in the gate driver's configuration, armed_inverter_narrow (LVS). The run took 43 minutes and 282 CPU-minutes on this 8-core machine.
 
-At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The model rows (load_step, loop_stability, model_agreement) have no bench yet. The PFM selector's RTL, taken through the stock OpenROAD flow on sky130hd, meets the logic flow rows with 0.1775 ns of setup and 0.1603 ns of hold slack over the slow and fast Liberty corners and no routing or antenna violations (logic_flow, signoff sim of commit f748125; Design notes, section Logic flow). The PFM selector's RTL passes its self-checking Icarus testbench (logic_bench 0 failures, logic_reset 0 unknown outputs, CI run of c4ef57c), and the planted fault step_down_inverted is caught there.
+On the schematic with the 56 um switch, the rail regulated at each corner that was run: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 % at the five corners. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. The loop model's charge bench shows that the ss corners also need a lighter pulse path, because an armed cycle's control draw takes most of the forward charge, and a stronger VCON ramp (Design notes, sections Drawn core and Loop model).
+
+At every corner the selector holds 144 MHz at 100 uA. The OTA gives 27 to 28 dB at every corner (ota). The loop crosses over above the OTA's output pole, so its phase margin is 17 to 28 degrees; a compensation that gave 52 to 57 degrees let the rail overshoot at start-up, and was not kept (Design notes, section Compensation).
 
 ### Drawn blocks
 
@@ -93,7 +100,7 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 
     make check
 
-`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make plots` runs regulate, startup and trim at tt and redraws the datasheet's plots from them, which takes about 40 minutes of one core. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
+`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make plots` runs regulate, startup, trim and the model bench at tt and redraws the datasheet's plots from them, which takes about 45 minutes of one core. `make model-records` runs the model at tt at 0, 27 and 70 C for the trim error over temperature, `make logic-flow` takes the selector's RTL through the OpenROAD flow, and `make vectors` remakes the RTL vectors that pfm_logic compares against. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
 
 ## Files
 
@@ -103,13 +110,13 @@ If you are integrating Dinrex, start with Dinrex datasheet, in doc/. It gives th
 |---|---|
 | spice/ | One subcircuit a block, and the top level `rectifier.spice` |
 | benches/ | ngspice testbenches, the RF drive, clock and load fixture, and the settled state of each corner (settled.inc) |
-| dinrex/ | Trim routine |
-| scripts/ | The trim command bench (`dc_trim.py`) |
+| dinrex/ | Trim routine and the loop model |
+| scripts/ | Command benches: trim (`dc_trim.py`), the model and model_dc (`model_bench.py`, with its decks in benches/model), the RTL bench and the logic flow; the model records and the RTL vector generator |
 | layout/ | The drawing script of the core blocks (klayout.db) and its plotter |
 | rtl/ | SystemVerilog of the PFM selector, with its Icarus testbench in tests/logic and its command bench scripts/logic_bench.py |
 | flow/ | OpenROAD flow configuration and constraints of the PFM selector on sky130hd, run by scripts/logic_flow.py (`make logic-flow`) |
 | signoff/ | The signoff configurations (whole circuit and each drawn block), the locked limits, the crossings configuration and the pending list |
-| tests/ | Unit tests and the planted faults |
+| tests/ | Unit tests, the planted faults, and the RTL vectors in tests/cases |
 | doc/ | Datasheet, architecture of the pulse path, design review, design notes |
 | doc/plots/ | The datasheet's plots with their script (`make_plots.py`), and the layout plots of the core blocks |
 
