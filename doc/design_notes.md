@@ -104,6 +104,21 @@ The CI run of 05d4abb, on the extracted core and on this 8-core machine with a f
 | trim, window, switch_off | 15 | 8.3 minutes | 0.9 minutes |
 | four block configurations (DRC, LVS, extraction, one row at three corners) | 4 | under 2 minutes each | |
 
+The CI run of 0902065, which adds the model and model_dc benches, the logic flow, the RTL comparison and the model fault, took 43 minutes and 282 CPU-minutes (user time of .ci/run) on this 8-core machine with nothing else running. That is inside the 60 minutes on 8 cores but above the aim of about 240 CPU-minutes, so a 2-core machine would need about 140 minutes, over CI's 120. The pfm_logic and window rows were cut to one amplitude corner a process corner, because the two amplitude corners of a process corner were the same run. The wall time of each bench's runs, from their folders' time stamps, was:
+
+| Bench | Runs | Wall time, total | Longest run |
+|---|---|---|---|
+| startup (6 us) | 5 | 96.4 minutes | 20.7 minutes |
+| dc_trim | 15 | 93.5 minutes | 8.4 minutes |
+| regulate | 8 | 46.3 minutes | 6.6 minutes |
+| model_dc (block runs and a whole-circuit run of 96 RF cycles) | 5 | 19.0 minutes | 5.6 minutes |
+| model (block runs) | 5 | 9.7 minutes | 2.0 minutes |
+| pfm_logic | 3 | 7.0 minutes | 2.5 minutes |
+| trim, window, switch_off | 13 | 5.2 minutes | 0.7 minutes |
+| logic_flow, logic_bench | 2 | 1.2 minutes | 1.1 minutes |
+
+Two of the eight regulate runs are the same run, because regulation_typical runs at tt and efficiency at tt and 1.45 V, which is tt's own amplitude. The model benches repeat their block runs, because model and model_dc are separate benches.
+
 regulate at tt and 1.45 V, on the schematic before the core was drawn, took 157 s of CPU (signoff sim, timed with /usr/bin/time) and gave 5.58 mV against 5.3 mV from the 2 us window of the earlier options, with 1.30 mV of ripple against 0.88 mV, because the shorter window still holds some of the loop's settling. `make pfm` (pfm_down for 3 us and pfm_step for 3.5 us at tt) took 674 s. Without `set num_threads=1` ngspice spreads one run over about four threads and takes several times the CPU for little gain, so the configuration sets it.
 
 ## Switch width
