@@ -78,7 +78,7 @@ The start-up runs from a discharged rail into 10 kOhm, at each corner's own RF a
 | window_reverse | at most 5 % | 2.24 % | 21.0 % | 21.0 % | -1.09 % | -1.09 % | unmet |
 | pfm_logic | 0 failures | 0 | 0 | 0 | 0 | 0 | met |
 
-window_reverse is measured at an RF amplitude of 1.3 V at every corner, so the two ss corners share one run and so do the two ff corners. A negative figure cannot pass a lone maximum. window_reverse is from the extracted core and pfm_logic from the schematic selector, both in the CI run of 05d4abb.
+window_reverse is measured at an RF amplitude of 1.3 V, so the two ss corners are one run and so are the two ff corners, and CI runs it once a process corner. The figure is the enabled cycle's reverse charge less the idle cycle's, so a pulse that adds none reads slightly below zero, as at ff, 70 C. window_reverse is from the extracted core and pfm_logic from the schematic selector, both in the CI run of 05d4abb, and the CI run of 0902065 gave the same figures.
 
 ### Rows recorded over the five corners
 
@@ -199,7 +199,7 @@ The following rows and parts are not met or not built yet.
 - Regulation fails at ss, 0 C on the extracted core. At 1.3 V the rail collapses to 0.82 V with VCON at its floor, and at 1.6 V, as at ff, 70 C and 1.3 V, the rail is still moving at the measurement window. The drawn delay latch arms late at ss, 0 C (armed completes only to about 0.8 V before the trip), so the switch gate falls near the tank node's peak and the pulse carries little charge. With the schematic latch the rail regulated at ss, 0 C and 1.3 V. Ripple has no figure at the same three corners.
 - Efficiency is 21 to 29 % at tt against 40 %, and control power is 109 to 162 uW against 50 uW. The drawn latch's 185 fF of wiring and the trip nodes, which toggle at 144 MHz, take most of it.
 - The trimmed error meets its limit at tt only. At ss, 0 C and 1.6 V it is 42 to 47 mV with VCON at the rail, at ss, 0 C and 1.3 V the trimmed rail does not settle, and at ff, 70 C the reading does not settle within 0.9 us.
-- window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late, and -1.09 % at ff, 70 C, where the enabled cycle's reverse charge is below the idle cycle's. With the schematic latch it was 0.23 % at ss, 0 C.
+- window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late. With the schematic latch it was 0.23 % at ss, 0 C.
 - Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic).
 - The model's rows have no figure at ss, 0 C, where no VCON carries 100 uA with the drawn latch. The loop's phase margin is 17 to 28 degrees against 45, because the loop crosses over above the OTA's output pole. Three compensations with more margin were tried, and the one that reached 52 to 57 degrees let the rail overshoot to 1.18 V at start-up (design notes, Compensation). At 80 uA the selector hunts between 144 and 36 MHz, because the long flag's threshold sits at the 80 uA pulse.
 - The routed selector (logic flow) is timed with the sky130_fd_sc_hd Liberty at 1.60 and 1.95 V, because the PDK has no view at the 1.0 V rail, so it shows that the RTL maps and routes, not that a cell version would work on the rail.
