@@ -46,7 +46,7 @@ The rail moves by 0.67 % a trim code around code 16. To trim, read the rail at c
 
 ## Specification
 
-All whole-circuit figures below come from the CI run of commit 05d4abb. In that run the four drawn blocks (power_switch, gate_driver, comparator, delay_latch) are simulated from their extracted layouts, and the OTA, divider and PFM selector from their schematics, with estimated wire loads between the blocks. This is called the extracted core in the tables. The trim bench contains only the divider and the OTA, so its figures are from schematics. No figure comes from the Python model yet (see Model).
+All whole-circuit figures below come from the CI run of commit 05d4abb. In that run the four drawn blocks (power_switch, gate_driver, comparator, delay_latch) are simulated from their extracted layouts, and the OTA, divider and PFM selector from their schematics, with estimated wire loads between the blocks. This is called the extracted core in the tables. The trim bench contains only the divider and the OTA, so its figures are from schematics. The CI run of commit 0902065, on the same circuit, gave the same whole-circuit figures within 0.04 mV and 0.1 uW. The model's rows are in the table Model and logic and in the section Model.
 
 ### Regulation and power
 
@@ -150,7 +150,7 @@ The MIMs are built from 30 x 30 um cap_mim_m3_1 units. The tank capacitor uses 2
 
 ## Plots
 
-The plots below are made by `make plots`, which runs regulate, startup and trim at tt with `signoff sim` and draws the PNGs with doc/plots/make_plots.py. Each plot's title names its bench, corner, netlist and commit. They come from runs at commit 881a68e on the extracted core (trim on the schematic divider and OTA), not from the CI run of 05d4abb. These runs gave the same figures at tt as CI: 2.67 mV of error, 0.85 mV of ripple, 22.3 % efficiency and 161.7 uW of control power at 1.45 V, and 7.22 mV for the largest trim step.
+The plots below are made by `make plots`, which runs regulate, startup, trim and the model bench at tt with `signoff sim` and draws the PNGs with doc/plots/make_plots.py. Each plot's title names its bench, corner, netlist and commit. The first four come from runs at commit 881a68e on the extracted core (trim on the schematic divider and OTA), not from the CI run of 05d4abb, and the model's two from its block runs on the tree of 4ad83ec. These runs gave the same figures at tt as CI: 2.67 mV of error, 0.85 mV of ripple, 22.3 % efficiency and 161.7 uW of control power at 1.45 V, and 7.22 mV for the largest trim step.
 
 ![Efficiency against RF amplitude](plots/efficiency.png)
 
