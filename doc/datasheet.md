@@ -46,7 +46,7 @@ The rail moves by 0.67 % a trim code around code 16. To trim, read the rail at c
 
 ## Specification
 
-All whole-circuit figures below come from the CI run of commit 05d4abb. In that run the four drawn blocks (power_switch, gate_driver, comparator, delay_latch) are simulated from their extracted layouts, and the OTA, divider and PFM selector from their schematics, with estimated wire loads between the blocks. This is called the extracted core in the tables. The trim bench contains only the divider and the OTA, so its figures are from schematics. The CI run of commit 0902065, on the same circuit, gave the same whole-circuit figures within 0.04 mV and 0.1 uW. The model's rows are in the table Model and logic and in the section Model.
+All whole-circuit figures below come from the CI run of commit 05d4abb. In that run the four drawn blocks (power_switch, gate_driver, comparator, delay_latch) are simulated from their extracted layouts, and the OTA, divider and PFM selector from their schematics, with estimated wire loads between the blocks. This is called the extracted core in the tables. The trim bench contains only the divider and the OTA, so its figures are from schematics. The CI run of commit 0902065, on the same circuit, gave the same whole-circuit figures to the digits given here. The model's rows are in the table Model and logic and in the section Model.
 
 ### Regulation and power
 
