@@ -56,7 +56,7 @@ The figures below come from the CI run of commit 0902065 on this machine, with t
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (Icarus) | | met |
 | logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, 0 violations | 0.1775 ns, 0.1603 ns, 0 (stock OpenROAD flow on sky130hd, slow and fast corners, 5 % derate) | | met |
 
-CI ran the four planted faults and caught each: trim_bits_crossed (trim_step), rail_cap_half (load_step_typical, through the model), step_down_inverted (logic_bench) and, in the gate driver's configuration, armed_inverter_narrow (LVS). The run took 43 minutes and 282 CPU-minutes on this 8-core machine.
+CI ran the four planted faults and caught each: trim_bits_crossed (trim_step), rail_cap_half (load_step_typical, through the model), step_down_inverted (logic_bench) and, in the gate driver's configuration, armed_inverter_narrow (LVS). The run took 43 minutes and 282 CPU-minutes on this 8-core machine, and the run of b6a92b8, with the same figures, 54 minutes and 372 CPU-minutes.
 
 On the schematic with the 56 um switch, the rail regulated at each corner that was run: 4.2 mV at tt and 1.45 V (regulate), 1.0055 V at ss, 0 C and 1.3 V and 0.9815 V at ff, 70 C and 1.3 V (4 us runs from presets), and window_reverse was 0.76 to 1.67 % at the five corners. The drawn delay latch loses this at ss, 0 C: armed completes only to about 0.8 V before the trip, the switch gate falls near the node's peak, and the pulse carries 0.018 pC in the window bench. The loop model's charge bench shows that the ss corners also need a lighter pulse path, because an armed cycle's control draw takes most of the forward charge, and a stronger VCON ramp (Design notes, sections Drawn core and Loop model).
 

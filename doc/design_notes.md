@@ -104,7 +104,7 @@ The CI run of 05d4abb, on the extracted core and on this 8-core machine with a f
 | trim, window, switch_off | 15 | 8.3 minutes | 0.9 minutes |
 | four block configurations (DRC, LVS, extraction, one row at three corners) | 4 | under 2 minutes each | |
 
-The CI run of 0902065, which adds the model and model_dc benches, the logic flow, the RTL comparison and the model fault, took 43 minutes and 282 CPU-minutes (user time of .ci/run) on this 8-core machine with nothing else running. That is inside the 60 minutes on 8 cores but above the aim of about 240 CPU-minutes, so a 2-core machine would need about 140 minutes, over CI's 120. The pfm_logic and window rows were cut to one amplitude corner a process corner, because the two amplitude corners of a process corner were the same run. The wall time of each bench's runs, from their folders' time stamps, was:
+The CI run of 0902065, which adds the model and model_dc benches, the logic flow, the RTL comparison and the model fault, took 43 minutes and 282 CPU-minutes (user time of .ci/run) on this 8-core machine with nothing else running. That is inside the 60 minutes on 8 cores but above the aim of about 240 CPU-minutes, so a 2-core machine would need about 140 minutes, over CI's 120. The run of b6a92b8, which printed the same figures, took 54 minutes and 372 CPU-minutes. Its first two minutes overlapped the jobs of a stopped run, which does not account for the difference, and its cause was not traced. The pfm_logic and window rows were cut to one amplitude corner a process corner, because the two amplitude corners of a process corner were the same run. The wall time of each bench's runs, from their folders' time stamps, was:
 
 | Bench | Runs | Wall time, total | Longest run |
 |---|---|---|---|
