@@ -300,15 +300,9 @@ def dc(work):
     print(f"model: DC {rail:.4f} V at {rate} MHz, VCON {vcon:.3f} V")
 
     # Whole circuit from the model's operating point
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     start, middle, stop = DC_WAIT_US, DC_WAIT_US + DC_WINDOW_US / 2, DC_WAIT_US + DC_WINDOW_US
-    text = (ROOT / "benches" / "model" / "whole.inc").read_text()
-    values = dict(root=ROOT, rail=f"{rail:.5f}", vcon=f"{vcon:.4f}", start=f"{start:.6g}u",
-                  middle=f"{middle:.6g}u", stop=f"{stop:.6g}u")
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", str(value))
-    log = run(work, "whole", TITLE.format(part="whole", header=header, netlist=netlist) + text + "\n.end\n")
+    log = run(work, "whole", deck("whole", "whole.inc", rail=f"{rail:.5f}", vcon=f"{vcon:.4f}",
+                                  start=f"{start:.6g}u", middle=f"{middle:.6g}u", stop=f"{stop:.6g}u"))
     if "rail unsettled" in log:
         raise BenchError("the whole circuit's rail moved by more than 1 mV in the window")
     transistors = log_value(log, "vrail")
