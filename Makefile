@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/rectifier.toml
 
-.PHONY: setup test layout vectors signoff check regulate pfm crossings logic-flow plots model-records clean
+.PHONY: setup test layout vectors signoff check regulate power pfm crossings logic-flow plots model-records clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -39,11 +39,16 @@ signoff: setup layout
 check: test signoff
 
 # Main job: whole circuit at the typical corner, 100 uA
-regulate: setup
+regulate: setup layout
 	$(SIM) regulate --corner tt
 
+# Current of each block at tt, 1.45 and 1.3 V, outside CI
+power: setup layout
+	$(SIM) power --corner tt
+	$(SIM) power --corner tt --at amp=1.3
+
 # PFM stepping on the whole circuit, outside CI
-pfm: setup
+pfm: setup layout
 	$(SIM) pfm_down pfm_step --corner tt,ss_0c_rf1v3
 
 # Each block's shortest bench at the corner crossings, outside CI

@@ -10,8 +10,25 @@ rload vdd 0 10k
 
 .control
 save vdd xdut.wake xdut.vcon xdut.r144 xdut.r36 xdut.r18 xdut.xsw_up.enable xdut.xsw_dn.enable
-echo "startup: tran from 0 V to 6 us"
+
+* Run to 3 us after the rail first reaches 0.97 V, 6 us at most
+* A rail that never gets there runs the whole 6 us and prints no figure.
+echo "startup: tran from 0 V, to 3 us after the rail reaches 0.97 V, at most 6 us"
+stop when v(vdd) > 0.97
 tran 50p 6u 0 50p uic
+let t_rail = time[length(time) - 1]
+delete all
+if t_rail lt 3u
+  let t_limit = t_rail + 3u
+  stop when time > $&t_limit
+end
+if t_rail lt 5.999u
+  resume
+end
+delete all
+let t_end = time[length(time) - 1]
+let t_final = t_end - 0.5u
+let end_us = 1e6*t_end
 wrdata startup_wave.txt v(vdd) v(xdut.xsw_up.enable)
 
 * Final level and peak
@@ -19,7 +36,7 @@ wrdata startup_wave.txt v(vdd) v(xdut.xsw_up.enable)
 * no run can give.
 let final_v = -1
 let rail_peak = -1
-meas tran final_v avg v(vdd) from=5.5u to=6u
+meas tran final_v avg v(vdd) from=$&t_final to=$&t_end
 meas tran rail_peak max v(vdd)
 
 * Last excursion outside 20 mV of the final level
@@ -32,7 +49,7 @@ let handover_us = 1e6*vecmax(time*(start_on gt 0))
 
 * Report the rail each microsecond
 let step = 1
-while step le 6
+while step le end_us
   let at_time = step*1e-6
   let window = (time ge at_time - 20n) & (time le at_time)
   let rail_now = vecmax(v(vdd)*window)
@@ -40,13 +57,13 @@ while step le 6
   echo "startup: $&step us, rail $&rail_now V, $&paths_now start-up paths enabled"
   let step = step + 1
 end
-echo "startup: final rail $&final_v V, peak $&rail_peak V, start-up path off after $&handover_us us, last excursion at $&settle_us us"
+echo "startup: stopped at $&end_us us, final rail $&final_v V, peak $&rail_peak V, start-up path off after $&handover_us us, last excursion at $&settle_us us"
 
 if final_v lt 0 | rail_peak lt 0
   echo "startup: no figure, the final level or the peak was not measured"
 else
-  if settle_us gt 5.5
-    echo "startup: no figure, the rail has not settled within 20 mV by 5.5 us"
+  if settle_us gt end_us - 0.5
+    echo "startup: no figure, the rail has not settled within 20 mV by 0.5 us before the stop"
   else
     if abs(final_v - 1.0) gt 0.05
       echo "startup: no figure, the rail settled more than 50 mV away from 1.0 V"

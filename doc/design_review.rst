@@ -318,3 +318,53 @@ The start-up path, the hold of VCON by started and the 56 um switch (Dinrex arch
      - Checked on the schematic with the 20 um start-up switch: window_reverse with 56 um reads 0.76 to 1.67 % at the five corners and switch_off_leak at most 0.23 uA. On the extracted core with the 60 um start-up switch, switch_off_leak is at most 0.32 uA, and window_reverse misses at ss, 0 C (21.0 %), because the drawn latch arms late there (design notes, Drawn core).
      - window and switch_off at every corner
 
+Review of the drawn core
+------------------------
+
+The landed design with its drawn core was read as at a design review: the pulse-path netlists and notes by a reviewer who had no part in them, with hand arithmetic and single-device ngspice runs, and the whole circuit by rerunning regulate at tt with a zero-volt source in each block's supply. Its findings are G1 to G7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - G1
+     - Control power at tt and 1.45 V is 161.7 uW, and the two latches draw 113.7 uA of it, mostly in fights: the VCON ramp discharges while its trip-gated precharge is still on, and the done inverter sits at mid-rail through the ramp. At 1.3 V they draw 60.0 uA.
+     - serious
+     - Third pulse path (Dinrex architecture): the VCON ramp runs from the trip with its precharge off, its detector has no static path, and the flags move out of the down half.
+     - power bench at tt, 1.45 and 1.3 V (make power); row control_power
+   * - G2
+     - Arming at ss, 0 C, 1.3 V. Two 6 um pfet_01v8 in series carry 3.4 to 5.4 uA near the rail, so armed reaches only 0.7 to 0.8 V at the trip, the gate falls at the node's peak and the rail collapses to 0.82 V.
+     - serious
+     - Third pulse path: armed is completed by one wide pfet_01v8 gated by trip, sourced from a strong local wake buffer, with the flag stacks off armed.
+     - window at every corner; regulate at ss_0c_rf1v3
+   * - G3
+     - The pulse ends at a poly RC sized for ss. At tt the gate is low for about 0.35 ns of a 1.8 ns window, 36 MHz cannot carry 100 uA, and the crossings give 24.8 and 38.8 % reverse charge.
+     - serious
+     - Third pulse path: the window timer ends the pulse a fixed fraction of the RF half-period after the trip, locked to the clock.
+     - window_reverse at every corner and crossing; regulate at tt at 36 MHz
+   * - G4
+     - ss, 0 C, 1.6 V. The shortest pulse carries 2.05 pC against 0.79 pC needed, VCON sits at the rail and dc_trimmed reads 42 to 47 mV.
+     - serious
+     - Third pulse path: a skip comparator on VCON withholds arming before the window, and the selector steps down when no pulse passes the mark for a check period.
+     - regulate and dc_trim at ss_0c_rf1v6
+   * - G5
+     - Efficiency at 144 MHz, tt, 1.45 V cannot reach 40 % with control at 50 uW, because of gate drive, the switches' rail port (31.8 uA) and conduction.
+     - serious
+     - Third pulse path: 36 MHz at 100 uA where the window allows, the comparators idle in cycles that are not armed, and the switches' rail port at most 10 uA.
+     - row efficiency; power bench
+   * - G6
+     - ``make regulate`` on a fresh clone stops at once, because the layout has not been drawn.
+     - serious
+     - Fixed. regulate, power and pfm draw the core first.
+     - ``make regulate`` from a fresh clone (design notes, Simulation time)
+   * - G7
+     - CI took 282 and 372 CPU-minutes, so a 2-core machine would need 140 minutes or more.
+     - moderate
+     - The start-up bench stops 3 us after the rail first reaches 0.97 V (3.98 us at tt instead of 6 us, 360 s of CPU).
+     - CI's CPU time in the design notes
+
