@@ -2,7 +2,7 @@
 
 Dinrex rectifies the 144 MHz tank voltage straight onto its 1.0 V rail. Each tank node has a pMOS power switch to the rail, which conducts only while that node is above the rail, for a pulse whose width the error amplifier sets (PWM). A selector of static flip-flops sets how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). Every block runs from the regulated rail, and a 1 nF cap_mim_m3_1 holds it.
 
-This page describes the third pulse path. The second one (comparator trip through one nMOS stack to the switch gate, latch ended by a VCON ramp or a poly RC) regulated at tt and at ff and 70 C, but its latch armed too slowly at ss and 0 C, its ramps fought their precharge devices, its RC end did not follow the window, and its shortest pulse was too long at ss, 0 C and 1.6 V. The third path keeps the comparator's sense device, the one-stack turn-on and the power stage, and changes how the pulse is armed, ended and skipped.
+This page describes the third pulse path. The second one (comparator trip through one nMOS stack to the switch gate, latch ended by a VCON ramp or a poly RC) regulated at tt and at ff and 70 C, but its latch armed too slowly at ss and 0 C, its ramps fought their precharge devices, its RC end did not follow the window, and its shortest pulse was too long at ss, 0 C and 1.6 V. The third path keeps the comparator's sense device, the one-stack turn-on and the power stage, and changes how the pulse is armed and ended.
 
 ## Device speed that sets the design
 
@@ -24,32 +24,28 @@ The switch must be open before the node falls back through the rail, at every co
 
 | Block (file) | Devices | What it does |
 |---|---|---|
-| comparator | pMOS common-gate sense device (16 um), source on the tank node, gate on a replica bias vb; nMOS reset from trip to the tank node, gated by the opposite node; a series pMOS gated by the inverse of armed | trip is pulled up by the tank node once the node passes about the rail, so its rising edge needs no bias current. The series device keeps trip low in a cycle that is not armed, so idle cycles charge nothing from the sense pins. |
-| gate_driver | nMOS pull-down (trip in series with armed); pMOS pull-ups from vmax gated by trip and by armed; an nMOS hold from the rail gated by the inverse of armed | As before: the switch gate falls as soon as trip rises in an armed cycle, through one nMOS stack, and returns to vmax when armed falls. |
-| delay_latch | armed node with its arming and sampling devices; VCON ramp and its detector; skip comparator; end devices | Arms in the low half-cycle, ends the pulse at the first of the VCON end and the window end, and withholds arming where VCON is above the skip level. |
-| window_timer (new, one for both halves) | calibration ramp, bang-bang phase detector on the clock, switched-capacitor pump onto vtime; an end ramp and a mark ramp for each half | Makes the pulse's last moment a fixed fraction of the RF half-period at every corner, locked to the clock. |
-| pulse_flags (new, up half only) | full and long flags | Tells the selector whether the pulse reached the window end (full) or passed the mark (long). The down half has no flags, because nothing reads them. |
-| power_switch | pfet_01v8 switch with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector with a boost pMOS; start-up switch | As before, with the rail port's draw in operation cut to at most 10 uA at tt, and the switch widened if 36 MHz needs it at tt (see Rates). |
+| comparator | pMOS common-gate sense device (16 um), source on the tank node, gate on a replica bias vb; nMOS reset from trip to the tank node, gated by the opposite node | As before: trip is pulled up by the tank node once the node passes about the rail, so its rising edge needs no bias current. It may gain a series device that keeps trip low in cycles that are not armed, if that device's gate is driven from vmax and costs no charge at ss. |
+| gate_driver | nMOS pull-down (trip in series with armed); pMOS pull-ups from vmax gated by trip and by armed; an nMOS hold from the rail gated by the inverse of armed | As before, sized for the switch it drives. |
+| delay_latch | armed node with its arming and sampling devices; VCON ramp with a dynamic detector; end devices | Arms in the low half-cycle, and ends the pulse at the first of the VCON end and the window end. |
+| window_timer (new, one for both halves) | calibration ramp, phase detector on the clock, switched-capacitor pump onto vtime; an end ramp for each half and a mark ramp for the up half | Places the pulse's latest end and the long mark at fixed times after each zero crossing, locked to the clock at every corner. |
+| pulse_flags (new, up half only) | full and long flags | Tells the selector whether the window end, not VCON, ended the pulse (full), and whether the switch was still on at the mark (long). The down half has no flags, because nothing reads them. |
+| power_switch | pfet_01v8 switch with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector with a boost pMOS; start-up switch | Wide enough that the pulse that fills the window carries the charge of the Rates section, with the rail port's draw in operation at most 10 uA at tt. |
 
 ### Arming
 
-armed is sampled from a local wake buffer while the node is low, through an nMOS gated by the opposite node, and completed by one wide pfet_01v8 gated by trip, with its source on the local buffer's output rather than on the rail through a second pMOS. The buffer's pull-up is wide, because it switches only when wake or skip changes. No end device is on while armed is charged: the end devices' gates are reset in the high half-cycle of the opposite node before trip is reset. The flag stacks sit in pulse_flags and do not load armed. armed must reach at least 0.9 of the rail by the trip at ss, 0 C and 1.3 V, which leaves about 3.8 ns from trip's reset to the next trip.
+armed is charged from a local wake buffer in the low half-cycle by one wide pfet_01v8 gated by the inverse of the opposite node, so it conducts only while the opposite node is high, and its source is the local buffer's output rather than the rail through a second pMOS. The buffer's pull-up is wide, because it switches only when wake changes. An nMOS sampler gated by the opposite node may help the first part of the rise. Each end device on armed has an nMOS gated by the node itself in series, so the ends can act only once the node has passed an nMOS threshold, after the zero crossing, when the arming device is already off. The two never overlap, and a VCON end can still discharge armed before the trip. The arming device must not turn on before trip has been reset, or the switch gate would fall in the low half-cycle, so the inverse of the opposite node switches late (a high threshold). The flag stacks sit in pulse_flags and do not load armed. armed must reach at least 0.9 of the rail by the trip at ss, 0 C and 1.3 V, and the switch gate must never fall in the low half-cycle.
 
 ### PWM end
 
-The VCON ramp is precharged while trip is low and discharged under VCON from the trip, through an nMOS gated by trip in series with the starving nfet_01v8. Its precharge and discharge are therefore never on together, apart from trip's own edge. The ramp's detector has no static path: it is a node reset low in the low half-cycle and pulled up by a pMOS gated by the ramp, which then discharges armed through an nMOS. A small positive feedback device completes the ramp's fall once the detector has switched, so the detector's pMOS passes through its mid-rail region once, quickly. The delay falls with VCON from the window end (VCON 0.5 V) to the latch's own shortest pulse.
+The VCON ramp is precharged through a pMOS gated by the node itself, which conducts only while the node is below about the rail less a pMOS threshold, and discharged under VCON through an nMOS gated by the node and the starving nfet_01v8 from the moment the node passes an nMOS threshold. The ramp therefore starts ahead of the trip, a high VCON ends the pulse before the switch gate falls, and the charge of a pulse runs down to zero with no skip decision. The precharge and the discharge overlap only while the node is between the two thresholds (at most about 0.3 ns at ff and 70 C, limited by the starving current). The ramp's detector has no static path: done is reset low by an nMOS gated by the opposite node, after the ramp has been precharged by the node's fall, and pulled up by a pMOS gated by the ramp. done drives the VCON end device on armed. The delay falls with VCON from beyond the window end (VCON 0.5 V) to before the trip (VCON at the top of the OTA's range, 0.85 V) at every corner and amplitude.
 
 ### Window end
 
-A poly RC does not track the devices, and the charge a pulse can carry depends on the window, which is fixed in time by the amplitude. The window timer therefore takes its time from the clock. A calibration ramp is precharged while clk is low and discharged while clk is high by an nfet_01v8 under vtime. At the clock's falling edge a flip-flop samples the calibration ramp's detector. If the detector has fired, the ramp is too fast and a switched capacitor (about 1/100 of vtime's hold capacitor) takes a step of charge from vtime, and otherwise it adds one. vtime then dithers where the calibration ramp's detector fires at exactly half the RF period, 3.47 ns, at every corner.
+A poly RC does not track the devices, and the charge a pulse can carry depends on the window, which is fixed in time by the amplitude. The window timer therefore takes its time from the clock. A calibration ramp is precharged while clk is low and discharged while clk is high by an nfet_01v8 under vtime. Shortly after the clock's falling edge a latch that closed at the edge is read: if the calibration ramp's detector had fired, the ramp is too fast and a switched capacitor takes a step of charge from vtime, and otherwise it adds one. The ramp is precharged on a delayed clock, so the detector's reset can never beat the capture. vtime then dithers where the calibration ramp's detector fires at exactly half the RF period, 3.47 ns, at every corner. The ramp device runs at a low gm/Id (long and in strong inversion), and the step is small enough that the end's dither stays within 2 % of its delay.
 
-Each half's end ramp is a matched copy of the calibration ramp with a smaller capacitor, started by that half's trip and discharged under vtime, so its detector fires a fixed fraction of 3.47 ns after the trip. The detector's output drives the latch's end nMOS on armed. The fraction is chosen so that the switch opens at least 100 ps before the node falls back through the rail at ss, 0 C and 1.3 V, where the latch's end device, the driver's turn-off and the switch's own turn-off take longest (about 0.6 ns). The trip comes about 0.8 ns after the zero crossing at 1.3 V, so the end ramp fires about 1.0 ns after the trip, a fraction near 0.29. At ff and 70 C the turn-off takes about 0.25 ns, so the switch opens about 0.35 ns before the window ends. A second copy, the mark ramp, fires at a fraction near 0.12, for the long flag. The detectors' own delays appear in the calibration loop as well, so they cancel except for the difference in the ramps' slopes.
+Each half's end ramp is a matched copy of the calibration ramp with a smaller capacitor, started at that half's zero crossing (the clock's rising edge for the up half and its falling edge for the down half), so its detector fires a fixed fraction of 3.47 ns after the zero crossing whatever the comparator's delay. The fraction is set so that the switch opens at least 100 ps before the node falls back through the rail at ss, 0 C and 1.3 V, where the end device, the driver's turn-off and the switch's own turn-off take longest (about 0.6 ns), and the window end is 2.54 ns after the zero crossing. That puts the end ramp's detector about 1.8 ns after the zero crossing. At ff and 70 C the switch then opens about 0.4 ns before the window ends, and the pulse still carries the charge that the Rates section asks for. The detectors' own delays are in the calibration loop too, and t_end = k T/2 + (1 - k) t_detector, so the detector's spread over the corners is part of the end's budget. A second copy, the mark ramp, fires earlier, for the long flag.
 
-At start-up vtime starts at the rail, where the ramps are fastest and the pulses shortest, and the loop settles in about 70 clock cycles a step of 1 % (about 0.5 us to its operating point from the rail).
-
-### Pulse skipping
-
-VCON ends the pulse after the latch's own shortest delay at the earliest, so the shortest pulse carries charge (about 0.3 ns, 0.6 pC at tt). Where VCON asks for less, the pulse is skipped: a skip comparator, an nfet_01v8 under VCON matched to the starving device against a pMOS current of about 0.2 uA, drives skip, and skip holds the local wake buffer low, so the half is not armed in that cycle. The decision is static, so it is made before the window. The rail then regulates by skipping pulses at the shortest width, with VCON near the skip level, and the selector steps down because no pulse passes the mark in a check period.
+While started is low, vtime is held at the rail, where the ramps are fastest and the pulses end earliest, and the loop then steps it down to its operating point within about 1 us, before the loop takes over.
 
 ## Flags and rates
 
@@ -58,9 +54,9 @@ VCON ends the pulse after the latch's own shortest delay at the earliest, so the
 | full | when the window timer's end, not VCON, ended the pulse | at the next trip of an armed cycle |
 | long | when the switch gate is still low at the mark | at the next trip of an armed cycle |
 
-The selector steps up while full is set at its rate clock and steps down after a whole check period without long, as before. Let Qmax be the charge of a pulse that fills the window. The mark is placed so that a pulse that passes it carries more than about Qmax / 6. After a step up from full (Qmax at the slower rate) the pulse at the faster rate needs Qmax / 4 or Qmax / 2, which passes the mark, and after a step down from a pulse under Qmax / 6 the slower rate needs under 2 Qmax / 3, which is not full. So the selector does not hunt.
+The selector steps up while full is set at its rate clock and steps down after a whole check period without long, as before. Let Qmax be the charge of the pulse that the window end limits. The mark is placed, from the measured charge against the pulse's end, so that a pulse that passes it carries more than about Qmax / 6 at every corner. After a step up from full (Qmax at the slower rate) the pulse at the faster rate needs Qmax / 4 or Qmax / 2, which passes the mark, and after a step down from a pulse under Qmax / 6 the slower rate needs under 2 Qmax / 3, which is not full. Because the VCON end can cut a pulse down to zero, no pulse is forced above the mark, and the selector does not hunt.
 
-At 100 uA, 36 MHz needs about (100 + 35) uA / 72 MHz = 1.9 pC a pulse, counting the rail-fed control. The pulse that fills the window at tt and 1.45 V must carry at least that, so that tt settles at 36 MHz at 1.45 and 1.6 V. Where 56 um does not reach it, the switch is widened; the gate's charge comes from vmax, and at 36 MHz it is paid a quarter as often. At ss, 0 C and 1.3 V, 144 MHz needs about 0.55 pC a pulse, which the window-limited pulse must carry there.
+At 100 uA, 36 MHz needs about (100 + 35) uA / 72 MHz = 1.9 pC a pulse, counting the rail-fed control. Qmax at tt must be at least 2.4 pC at 1.3 V, so that tt settles at 36 MHz at every amplitude with a quarter in hand and never pays the 144 MHz control and gate costs. Where the 56 um switch does not reach it, the switch is widened; the gate's charge comes from vmax, and at 36 MHz it is paid a quarter as often. At ss, 0 C and 1.3 V, 144 MHz needs about 0.55 pC a pulse, which the window-limited pulse must carry there.
 
 ## Budgets
 
@@ -69,14 +65,14 @@ Each block meets its budget on its block bench, on its extracted netlist once it
 | Item | Budget |
 |---|---|
 | Arming | armed at least 0.9 of the rail at the trip, ss, 0 C, 1.3 V |
-| Latch power, both latches with the window timer and flags, 144 MHz, tt, 1.45 V | at most 20 uW from the rail |
-| Comparators, from the sense pins, 144 MHz, tt | at most 12 uW; nothing in a cycle that is not armed |
-| Window end | switch open 100 to 450 ps before the node falls back through the rail at 1.3 V, at the five corners and the four crossings; window_reverse at most 5 % |
-| vtime | calibration ramp fires within 3 % of 3.47 ns at every corner; dither at most 2 % of the end ramp's delay |
-| Shortest pulse | VCON above the skip level arms no pulse, at every corner |
+| Latches with the window timer and flags, from the rail, tt, 1.45 V | at most 20 uW at 144 MHz, at most 8 uW at 36 MHz |
+| Comparators, from the sense pins, tt, 36 MHz | at most 10 uW |
+| Window end | switch open at least 100 ps before the node falls back through the rail at 1.3 V, at the five corners and the four crossings; window_reverse at most 5 % |
+| Window-limited charge | Qmax at least 2.4 pC at tt, 1.3 V, and at least 0.6 pC at ss, 0 C, 1.3 V |
+| vtime | calibration ramp fires within 3 % of 3.47 ns at every corner; end dither at most 2 % of its delay; locked within 1 us of started |
+| Shortest pulse | no charge at VCON 0.85 V, at every corner and amplitude |
 | Switches' rail port, in operation, tt | at most 10 uA |
-| Pulse that fills the window, tt, 1.45 V | at least 1.9 pC |
-| Control power at 36 MHz, tt | comparators 3, latches, timer and flags 8, selector 9, OTA 2, divider 2, clock 2: about 26 uW |
+| Control power at 36 MHz, tt | comparators 10, latches, timer and flags 8, selector 9, OTA 2, divider 2, clock 2: about 33 uW |
 
 ## Start-up
 
