@@ -368,3 +368,63 @@ The landed design with its drawn core was read as at a design review: the pulse-
      - The start-up bench stops 3 us after the rail first reaches 0.97 V (3.98 us at tt instead of 6 us, 360 s of CPU).
      - CI's CPU time in the design notes
 
+Review of the third pulse path
+------------------------------
+
+The plan of the third pulse path (Dinrex architecture, sections Timing of one half-cycle to Budgets, first wording) was given with the specification and the present netlists to a reviewer who had no part in it. The reviewer worked cases by hand and with small device and few-device ngspice runs from ideal sources (about 5 CPU-minutes), and ran no whole circuit. Its findings are P1 to P9. The plan was revised for each before any block was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - P1
+     - tt, 1.45 V, 100 uA. With the VCON ramp started at the trip, the shortest pulse carries about 0.6 pC and the window-limited one about 1.9 pC. At 36 MHz a pulse needs 1.875 pC (99 % of the window), so ripple sets full and the selector steps up, and at 144 MHz a pulse needs 0.47 to 0.50 pC, under the shortest, so no pulse passes the mark and it steps down again. Every demand between 137 and 173 uA hunts.
+     - serious
+     - The VCON ramp starts when the node passes an nMOS threshold, ahead of the trip, so VCON can cut the charge to zero and no skip decision is needed. The window-limited pulse must carry at least 2.4 pC at tt, 1.3 V, a quarter above what 36 MHz needs.
+     - latch_window bench (charge against VCON); stage_window bench (Qmax); regulate at tt at 36 MHz
+   * - P2
+     - ss, 0 C, 1.3 V. The kept comparator trips 1.14 to 1.21 ns after the zero crossing, not 0.8 ns, so an end ramp started at the trip with a fraction of 0.29 opens the switch at 2.98 ns, 0.44 ns after the window closes at 2.54 ns. A fraction that fits puts the mark 0.19 ns after the trip, which every pulse passes.
+     - serious
+     - The end and mark ramps start at the zero crossings (the clock's edges), so the comparator's delay does not enter the end.
+     - window_timer_block; window at every corner
+   * - P3
+     - A band of 100 to 450 ps for the switch's opening before the window end cannot hold: placed for 100 ps at ss, the end gives 459 ps at ff, 70 C and 590 ps at the ff, 70 C crossing with a 0.97 V rail. The detector delay enters the end as (1 - k) t_detector.
+     - moderate
+     - The budget is at least 100 ps before the window end at every corner and crossing, with the charge that each corner needs, and the detector delay counted in the end.
+     - window_reverse at every corner; make crossings
+   * - P4
+     - A 1/100 charge-sharing step on vtime moves the end by 12 to 13 % at vtime 0.5 V and 5 to 7 % at 0.9 V (gm/Id of nfet_01v8 2/0.5 is 21 to 27 /V at 0.5 V), 50 to 130 ps on a 1 ns end against a 100 ps margin.
+     - moderate
+     - A long ramp device in strong inversion and a smaller step, with the end's dither at most 2 % of its delay as a budget.
+     - window_timer_block, dither over 200 locked cycles
+   * - P5
+     - A series pMOS in the comparator, gated from the rail to keep trip low in idle cycles, conducts there once its source (the tank node) passes the rail: 73 uA at 16 um at ff, 70 C, 1.6 V, and trip peaks at 0.81 V. It also delays trip by 0.16 ns at ss, 1.3 V.
+     - moderate
+     - The series device is optional, and only with its gate driven from vmax and no loss of charge at ss.
+     - stage_window, sense-pin power at 144 and 36 MHz
+   * - P6
+     - trip carries about 38 fF and armed about 42 fF at tt, so the comparators draw 19 to 21.5 uW from the sense pins at 144 MHz, and armed alone costs 12 uW. At 144 MHz the plan's own lines exceed 50 uW at tt, 1.3 V. The stated reset order of the VCON detector did not exist.
+     - moderate
+     - tt runs at 36 MHz at every amplitude (Qmax at least 2.4 pC at 1.3 V). The end devices are enabled by the node, the arming device by the inverse of the opposite node, so they never overlap, and the ramp is precharged by the node's fall before done is reset.
+     - power bench at tt, 1.3 and 1.45 V; row control_power
+   * - P7
+     - Each driver draws about 24 uW from vmax at 144 MHz at tt, 1.3 V, so efficiency there is near 40 % even before a wider switch.
+     - moderate
+     - As P6: 36 MHz at tt pays the gate charge a quarter as often. The stage bench reports the driver's energy a pulse.
+     - stage_window; row efficiency
+   * - P8
+     - The calibration detector is sampled at the clock edge that also starts its reset, so a reset that wins leaves vtime at the rail and every pulse at its earliest end.
+     - moderate
+     - The ramp is precharged on a delayed clock, or the detector is captured in a latch that closes at the edge.
+     - window_timer_block at ss and ff
+   * - P9
+     - A skip comparator with a 0.2 uA pull-up slews at 10 to 20 mV/ns, so near the skip level armed sits mid-rail at the trip.
+     - moderate
+     - No skip comparator (P1).
+     - latch_window bench with VCON at 0.85 V
+

@@ -121,6 +121,31 @@ Two of the eight regulate runs are the same run, because regulation_typical runs
 
 regulate at tt and 1.45 V, on the schematic before the core was drawn, took 157 s of CPU (signoff sim, timed with /usr/bin/time) and gave 5.58 mV against 5.3 mV from the 2 us window of the earlier options, with 1.30 mV of ripple against 0.88 mV, because the shorter window still holds some of the loop's settling. `make pfm` (pfm_down for 3 us and pfm_step for 3.5 us at tt) took 674 s. Without `set num_threads=1` ngspice spreads one run over about four threads and takes several times the CPU for little gain, so the configuration sets it.
 
+The start-up bench now stops 3 us after the rail first reaches 0.97 V, and runs the whole 6 us only where the rail never gets there. At tt on the extracted core of d78d425 it stopped at 3.98 us and took 360 s of CPU (signoff sim, timed with /usr/bin/time), with a settling time of 2.04 us and a peak of 1.0657 V against 2.10 us and 1.066 V from the 6 us run. The settling time moved because the final level is now read over the last 0.5 us before the stop.
+
+`signoff sim signoff/rectifier.toml regulate --corner tt` runs regulate four times: at tt, and at tt with amp 1.3, 1.45 and 1.6 V for the efficiency and control_power rows. The runs at tt and at tt with amp 1.45 V printed identical figures, so one of them is spent twice in every CI run. The locked rows ask for both, and the command does not merge them.
+
+`make regulate` from a fresh clone of 0c73c74, with an empty HOME, set up the Python environment, drew the core and ran the four regulate runs in 160 s of wall time and 602 s of CPU. It printed regulation_typical at 2.67 mV and exits with status 1, because the efficiency and control_power rows miss.
+
+## Power by block
+
+The power bench (scripts/power_table.py, `make power`) copies the top level from spice/rectifier.spice with a 0 V source in the vdd port of each block, runs it as regulate does at 100 uA, and reads each source's mean current over regulate's window. The copy is made at run time from the netlists that the run simulates, so it cannot drift from the top level. On the extracted core of d78d425 at tt (`signoff sim signoff/rectifier.toml power --corner tt` and `--at amp=1.3`), at 144 MHz:
+
+| Block, from the rail | 1.45 V | 1.3 V |
+|---|---|---|
+| Delay latches, both | 113.7 uA | 60.0 uA |
+| Switches' rail port, both | 31.8 uA | 44.1 uA |
+| PFM selector | 8.9 uA | 9.5 uA |
+| Gate drivers, both | 3.7 uA | 12.7 uA |
+| Comparators, both | 2.9 uA | 2.8 uA |
+| Divider | 1.9 uA | 1.9 uA |
+| OTA | 1.4 uA | 1.4 uA |
+| Sense pins | 31.1 uW | 31.6 uW |
+| Clock input | 2.0 uW | 2.0 uW |
+| Control power | 161.7 uW | 108.6 uW |
+
+These agree with the figures of the review of the drawn core. The latches are 88 % of the rail-fed control at 1.45 V.
+
 ## Switch width
 
 With the 40 um switch the rail collapsed at ss, 0 C and 1.3 V (about 0.85 V, regulate) because the cap-limited pulse carried 0.53 to 0.62 pC against the 0.56 pC that 100 uA and the rail-fed control need at 144 MHz. At 56 um the same pulse carries 0.71 pC there, 0.82 pC at tt and 0.52 pC at ff, 70 C (window bench at 1.3 V, schematic). In a 4 us schematic run from presets the rail then settled at 1.0055 V at ss, 0 C and 1.3 V and at 0.9815 V at ff, 70 C and 1.3 V, and regulate at tt and 1.45 V gave 4.2 mV, 27.7 % and 105.6 uW against 5.6 mV, 28.0 % and 105.9 uW at 40 um. window_reverse stayed between 0.76 and 1.67 % and switch_off_leak at or below 0.23 uA. At ff the cap's RC, not the width, limits the charge (design review F3).
