@@ -15,6 +15,10 @@
 .param rf_b = {rf_w*tank_c - rf_w*coil_l/(coil_r*coil_r + rf_w*rf_w*coil_l*coil_l)}
 .param rf_vs = {amp*sqrt((1 + rf_rs*rf_g)*(1 + rf_rs*rf_g) + (rf_rs*rf_b)*(rf_rs*rf_b))}
 
+* The open pins lag the source by the tank's phase, 0.25 ns at ss and 0.23 ns
+* ahead at ff, so benches time the clock from this lag, not from the source.
+.param rf_lag = {atan(rf_rs*rf_b/(1 + rf_rs*rf_g))/rf_w}
+
 * Differential sine behind 25 ohm in each lead, rising through zero at t = 0,
 * with the coil across the pins. Bias resistors give the source a DC level.
 .subckt rf_source rfp rfn

@@ -15,8 +15,11 @@ vctl vdd vdd_ctl 0
 vrefsrc vrefin 0 0.6
 rref vrefin vref 10k
 
-* Clock through 1 kOhm, rising with rfp
-vclk clkin 0 pulse(0 {vdd} 0 100p 100p {0.5/rf_freq-100p} {1/rf_freq})
+* Clock through 1 kOhm, rising at the open pins' upward zero crossing
+* The tanh of the RF phase gives 100 ps edges and lets the edge sit before
+* t = 0 where the pins lead the source.
+bclk clkgen 0 v = {vdd}*(0.5 + 0.5*tanh(24*sin(rf_w*(time - rf_lag))))
+vclk clkin clkgen 0
 rclk clkin clk 1k
 
 * Trim pins as static CMOS levels
