@@ -2,7 +2,7 @@
 
 Dinrex rectifies the 144 MHz tank voltage straight onto its 1.0 V rail. Each tank node has a pMOS power switch to the rail, which conducts only while that node is above the rail, for a pulse whose width the error amplifier sets (PWM). A selector of static flip-flops sets how many RF cycles carry a pulse (PFM at 144, 36 or 18 MHz). Every block runs from the regulated rail, and a 1 nF cap_mim_m3_1 holds it.
 
-This page describes the third pulse path. The second one (comparator trip through one nMOS stack to the switch gate, latch ended by a VCON ramp or a poly RC) regulated at tt and at ff and 70 C, but its latch armed too slowly at ss and 0 C, its ramps fought their precharge devices, its RC end did not follow the window, and its shortest pulse was too long at ss, 0 C and 1.6 V. The third path keeps the comparator's sense device, the one-stack turn-on and the power stage, and changes how the pulse is armed and ended.
+This page describes the third pulse path. The second one (comparator trip through one nMOS stack to the switch gate, latch ended by a VCON ramp or a poly RC) regulated at tt and at ff and 70 C, but its latch armed too slowly at ss and 0 C, its ramps fought their precharge devices, its RC end did not follow the window, and its shortest pulse was too long at ss, 0 C and 1.6 V. The third path keeps the comparator's sense device, the one-stack turn-on and the power stage, and changes how the pulse is armed and ended. The netlists in spice/ are still the second path's. The third path's power stage and delay latch meet their block budgets (Dinrex design notes, section Third pulse path), but its window timer does not lock at ss and 0 C yet, so the top level has not been changed.
 
 ## Device speed that sets the design
 
@@ -29,7 +29,7 @@ The switch must be open before the node falls back through the rail, at every co
 | delay_latch | armed node with its arming and sampling devices; VCON ramp with a dynamic detector; end devices | Arms in the low half-cycle, and ends the pulse at the first of the VCON end and the window end. |
 | window_timer (new, one for both halves) | calibration ramp, phase detector on the clock, switched-capacitor pump onto vtime; an end ramp for each half and a mark ramp for the up half | Places the pulse's latest end and the long mark at fixed times after each zero crossing, locked to the clock at every corner. |
 | pulse_flags (new, up half only) | full and long flags | Tells the selector whether the window end, not VCON, ended the pulse (full), and whether the switch was still on at the mark (long). The down half has no flags, because nothing reads them. |
-| power_switch | pfet_01v8 switch with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector with a boost pMOS; start-up switch | Wide enough that the pulse that fills the window carries the charge of the Rates section, with the rail port's draw in operation at most 10 uA at tt. |
+| power_switch | pfet_01v8 switch of 140 um at L 0.16 um with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector, its tank-side device gated from the rail; a boost pMOS whose gate follows the switch gate through about 5 kOhm; start-up switch | The boost holds vmax on the node until the gate is up, so the tank supplies the gate's turn-off charge, and no bias string or MIM on vmax is needed. |
 
 ### Arming
 
@@ -37,7 +37,7 @@ armed is charged from a local wake buffer in the low half-cycle by one wide pfet
 
 ### PWM end
 
-The VCON ramp is precharged through a pMOS gated by the node itself, which conducts only while the node is below about the rail less a pMOS threshold, and discharged under VCON through an nMOS gated by the node and the starving nfet_01v8 from the moment the node passes an nMOS threshold. The ramp therefore starts ahead of the trip, a high VCON ends the pulse before the switch gate falls, and the charge of a pulse runs down to zero with no skip decision. The precharge and the discharge overlap only while the node is between the two thresholds (at most about 0.3 ns at ff and 70 C, limited by the starving current). The ramp's detector has no static path: done is reset low by an nMOS gated by the opposite node, after the ramp has been precharged by the node's fall, and pulled up by a pMOS gated by the ramp. done drives the VCON end device on armed. The delay falls with VCON from beyond the window end (VCON 0.5 V) to before the trip (VCON at the top of the OTA's range, 0.85 V) at every corner and amplitude.
+The VCON ramp is precharged through a pMOS gated by the node itself, which conducts only while the node is below about the rail less a pMOS threshold, and discharged under VCON through the starving nfet_01v8 (6/0.25 um, on top of the stack so that the stack's inner nodes cannot share charge with the ramp), an nMOS gated by the local wake buffer and an nMOS gated by the node, from the moment the node passes an nMOS threshold. The ramp therefore starts ahead of the trip, a high VCON ends the pulse before the switch gate falls, and the charge of a pulse runs down to zero with no skip decision. The precharge and the discharge overlap only while the node is between the two thresholds, limited by the starving current. The ramp's detector has no path from the rail: vend is pulled up by a pMOS from the node itself, gated by the ramp, and pulled down by an nMOS gated by the ramp, so its rising edge grows stronger as the node rises and costs the rail nothing. vend drives the VCON end device on armed. Two small nMOS devices gated by trip and by the opposite node hold armed low while trip is still high in the low half-cycle, so the switch gate cannot fall there whatever the race between trip's reset and arming. The charge falls with VCON from the window-limited value at 0.65 V to almost nothing at 0.8 V at every corner (latch_window).
 
 ### Window end
 
@@ -56,7 +56,9 @@ While started is low, vtime is held at the rail, where the ramps are fastest and
 
 The selector steps up while full is set at its rate clock and steps down after a whole check period without long, as before. Let Qmax be the charge of the pulse that the window end limits. The mark is placed, from the measured charge against the pulse's end, so that a pulse that passes it carries more than about Qmax / 6 at every corner. After a step up from full (Qmax at the slower rate) the pulse at the faster rate needs Qmax / 4 or Qmax / 2, which passes the mark, and after a step down from a pulse under Qmax / 6 the slower rate needs under 2 Qmax / 3, which is not full. Because the VCON end can cut a pulse down to zero, no pulse is forced above the mark, and the selector does not hunt.
 
-At 100 uA, 36 MHz needs about (100 + 35) uA / 72 MHz = 1.9 pC a pulse, counting the rail-fed control. Qmax at tt must be at least 2.4 pC at 1.3 V, so that tt settles at 36 MHz at every amplitude with a quarter in hand and never pays the 144 MHz control and gate costs. Where the 56 um switch does not reach it, the switch is widened; the gate's charge comes from vmax, and at 36 MHz it is paid a quarter as often. At ss, 0 C and 1.3 V, 144 MHz needs about 0.55 pC a pulse, which the window-limited pulse must carry there.
+At 100 uA, 36 MHz needs about (100 + 35) uA / 72 MHz = 1.9 pC a pulse, counting the rail-fed control. Qmax at tt must be at least 2.4 pC at 1.45 V, so that tt settles at 36 MHz at 1.45 and 1.6 V with a quarter in hand and does not pay the 144 MHz control and gate costs. At 1.3 V the window is too short for that at any width that still opens in time at ss (1.15 pC with 140 um), so tt runs at 144 MHz there, as ss, 0 C, 1.3 V must, where a pulse needs about 0.55 pC. The gate's charge comes from vmax, and at 36 MHz it is paid a quarter as often.
+
+To step down from 144 MHz at 100 uA, the mark must sit above the charge of a 144 MHz pulse (about 0.52 pC at tt, 1.45 V) and below Qmax / 4, so that the step up from full does not come straight back. With 140 um that leaves 0.52 to 0.68 pC, which is too narrow to hold over the corners (Dinrex design notes, section Third pulse path). The selector therefore needs either a wider window charge or a step-down rule of its own, for example the fraction of VCON ends in a check period.
 
 ## Budgets
 
@@ -68,7 +70,7 @@ Each block meets its budget on its block bench, on its extracted netlist once it
 | Latches with the window timer and flags, from the rail, tt, 1.45 V | at most 20 uW at 144 MHz, at most 8 uW at 36 MHz |
 | Comparators, from the sense pins, tt, 36 MHz | at most 10 uW |
 | Window end | switch open at least 100 ps before the node falls back through the rail at 1.3 V, at the five corners and the four crossings; window_reverse at most 5 % |
-| Window-limited charge | Qmax at least 2.4 pC at tt, 1.3 V, and at least 0.6 pC at ss, 0 C, 1.3 V |
+| Window-limited charge | Qmax at least 2.4 pC at tt, 1.45 V, and at least 0.7 pC at ss, 0 C, 1.3 V and at tt, 1.3 V |
 | vtime | calibration ramp fires within 3 % of 3.47 ns at every corner; end dither at most 2 % of its delay; locked within 1 us of started |
 | Shortest pulse | no charge at VCON 0.85 V, at every corner and amplitude |
 | Switches' rail port, in operation, tt | at most 10 uA |

@@ -285,3 +285,52 @@ The model steps the selector as the RTL does. At tt with 80 uA the selector shou
 ## Model records
 
 `make model-records` runs the model bench at tt at 0, 27 and 70 C and holds the trim code that the 27 C reading picks. On the tree of commit 579ace3 (extracted core, the OTA's first compensation) the 27 C reading was 0.9972 V, which keeps code 16, and the rail then read 1.0037, 0.9972 and 0.9887 V at 0, 27 and 70 C, an error of +3.7, -2.8 and -11.3 mV. The least phase margin was 37.5, 22.1 and 18.6 degrees, and the load step 7.6 to 20.6 mV. The model bench also prints the load regulation at each corner. Between 8 and 100 uA the rail at tt stayed between 0.9962 and 0.9996 V, with the selector at 36 MHz at 8 and 20 uA and at 144 MHz above, and at 0 and 70 C it fell by 2.4 and 1.1 mV from 8 to 100 uA at 144 MHz.
+
+## Third pulse path
+
+The blocks of the third pulse path (Dinrex architecture) were built and measured on block benches from their schematics, each at tt, at ss and 0 C, and at ff and 70 C, before any whole-circuit run. They are kept on the branches pulse3-stage, pulse3-latch and pulse3-timer, and the top level still runs the second pulse path, because the window timer does not work yet.
+
+### Power stage
+
+The stage_window bench holds the tank, both switches, drivers and comparators, with armed from a source that falls 1.80 ns after the tank's zero crossing and every fourth cycle armed. With the end fixed in time, the switch opened well before the window's end at every corner, so an end placed a fixed time after the zero crossing suits the whole corner range. The charge grows slowly with width, because the switch gate falls only about 0.4 ns after the window opens.
+
+A first cut widened the switch to 224 um with a 0.8 pF MIM on vmax, because without it the wide gate stalled near 0.34 V at ss, 0 C (the pull-up takes the gate's charge from vmax, and vmax sagged). That MIM made the stage pump charge into the rail at 1.6 V (25.6 uA a port at ss, 0 C), which the loop cannot stop at light load. The rail drew the rest back through the vmax selector, whose tank-side device, biased a threshold below the rail, drained vmax into the node in every cycle. The kept stage (commit 7ead19b) gates that device from the rail, drops its bias string and the MIM, and drives the boost device's gate from the switch gate through about 5 kOhm of res_high_po, so the boost stays on until the gate is up and the tank supplies the turn-off charge. The switch is 140 um at L 0.16 um, because L 0.15 um leaked 498 nA at ff, 70 C (off_leak, limit 400 nA).
+
+| Width (L 0.16 um) | tt, 1.45 V | tt, 1.3 V | ss, 0 C, 1.3 V | Opening before the window's end, ss, 0 C, 1.3 V | Driver energy a pulse, tt |
+|---|---|---|---|---|---|
+| 112 um | 2.31 pC | 0.954 pC | 0.699 pC | 441 ps | 378 fJ |
+| 126 um | 2.52 pC | 1.06 pC | 0.793 pC | 415 ps | 401 fJ |
+| 140 um, kept | 2.73 pC | 1.15 pC | 0.886 pC | 363 ps | 435 fJ |
+| 168 um | 3.07 pC | 1.30 pC | 1.03 pC | 272 ps | 486 fJ |
+
+With 140 um the switch opened 441 to 765 ps before the window's end at the other corners and 374 to 748 ps at the four crossings. The rail port drew 5.8 and 6.1 uA at tt, 1.45 V with every fourth cycle armed, and 23.4 uA a port with every cycle armed. With no cycle armed, or one in eight, the stage drew 0.1 to 2.9 uA from the rail at 1.6 V at every corner, so it no longer pumps. off_leak read at most 227 nA, switch_off_leak at most 0.213 uA, gate_fall 229 to 439 ps into 370 fF and trip_delay 89 to 199 ps.
+
+### Delay latch
+
+The kept latch (commit 147b335, latch_window and delay_latch_block) arms through one 4 um pMOS from a local wake buffer, gated by an inverter of the opposite node that the node itself supplies. Its VCON ramp starts when the node passes an nMOS threshold, and its detector's pull-up is a pMOS from the node, so vend's rising edge costs the rail nothing. Two small devices gated by trip and the opposite node hold armed low while trip is still high, so the switch gate cannot fall in the low half-cycle.
+
+| Figure (latch_window) | tt | ss, 0 C, 1.3 V | ss, 0 C, 1.6 V | ff, 70 C, 1.3 V | ff, 70 C, 1.6 V |
+|---|---|---|---|---|---|
+| Window-limited charge, VCON 0.5 V (56 um switch) | 1.630 pC | 0.583 pC | 2.161 pC | 0.955 pC | 2.913 pC |
+| Charge at VCON 0.85 V | 0.0025 pC | 0.0040 pC | 0.0128 pC | 0 | 0.0013 pC |
+| armed at the trip | 100 % | 95.2 to 96.6 % | 96.2 to 97.8 % | | |
+| Least time from trip's reset to arming | 158 ps | 248 ps | 193 ps | 87 ps | 96 ps |
+| Latch power at 144 MHz, VCON 0.7 V | 7.48 uW | 6.38 uW | 6.84 uW | 8.41 uW | 8.83 uW |
+| Latch power at 36 MHz, VCON 0.7 V | 3.29 uW | 2.72 uW | 2.88 uW | 3.82 uW | 3.89 uW |
+
+The drawn second-path latch draws 57 uW at tt and 1.45 V (power bench). The first cut of the new latch let 0.50 pC through at ss, 0 C, 1.3 V and 1.71 pC at 1.6 V with VCON at 0.85 V, because its detector's pull-up was a rail pMOS. The charge falls steeply, from the window-limited value at 0.65 V to almost nothing at 0.8 V, which raises the loop's gain.
+
+### Window timer and flags
+
+Two attempts at a timer locked to the clock were made:
+
+| Attempt | Result (window_timer_block) |
+|---|---|
+| Bang-bang loop: calibration ramp, capture latch, switched-capacitor pump on vtime, matched end ramps | No lock at ss, 0 C. At tt the loop stopped stepping once its capture latch sat at mid-rail, and the line fired at 3.03 ns. 43.5 uW at tt. |
+| Eight starved inverters locked to T/2 by a linear phase detector, end at the middle tap | Locked at tt (3.39 ns) and ff, 70 C, but not at ss, 0 C, where even the fastest line needs about 5.2 ns, because every plain pfet_01v8 rise is slow (three small stages took 1.94 ns). The buffers after the taps put wend_up at 2.41 ns at tt against 1.736 ns. 11.3 uW at tt. |
+
+A pfet_01v8 gives 7.9 uA a micron at ss, 0 C, and a 4 um device took 422 ps to raise 10 fF, so every rising edge in the timed path costs about as much as the margin. The flags of both attempts never set full at ss, 0 C, 1.3 V (pulse_flags_block, 9 failures), and drew 2.8 to 5.4 uW at tt.
+
+### Whole circuit with an ideal end
+
+To check the latch and the stage together before the timer exists, one scratch run replaced the window timer with ideal sources (window end at T/4, mark at 1.55 ns after each zero crossing) and ran regulate at tt and 1.45 V on the schematics. This is not a design figure, because an ideal source stands between the blocks. The rail regulated at 0.9995 V with 2.0 mV of ripple, but at 144 MHz, with 67.9 uW of control power (18.0 uW from the sense pins) and 26.6 % efficiency, although the run started at 36 MHz. From the presets' VCON the first pulses at 36 MHz were too small, the window end set full, and the selector stepped up. At 144 MHz and 100 uA a pulse carries about 0.52 pC, which passes the mark, so the selector never steps down. Stepping down needs a mark above 150 uA / 288 MHz = 0.52 pC and below Qmax / 4 = 0.68 pC (140 um, tt, 1.45 V), a window too narrow to hold over the corners. The switch must carry about four times the 144 MHz pulse in the window before the rate ladder can work at tt.
