@@ -371,7 +371,7 @@ The landed design with its drawn core was read as at a design review: the pulse-
 Review of the third pulse path
 ------------------------------
 
-The plan of the third pulse path (Dinrex architecture, sections Timing of one half-cycle to Budgets, first wording) was given with the specification and the present netlists to a reviewer who had no part in it. The reviewer worked cases by hand and with small device and few-device ngspice runs from ideal sources (about 5 CPU-minutes), and ran no whole circuit. Its findings are P1 to P9. The plan was revised for each before any block was built.
+The plan of the third pulse path (Dinrex architecture, sections Timing of one half-cycle to Budgets, first wording) was given with the specification and the present netlists to a reviewer who had no part in it. The reviewer worked cases by hand and with small device and few-device ngspice runs from ideal sources (about 5 CPU-minutes), and ran no whole circuit. Its findings are P1 to P9. The plan was revised for each before any block was built. The block benches named below (latch_window, stage_window, window_timer_block, pulse_flags_block) belong to the block first cuts, which are not in the top level yet (Dinrex design notes, section Third pulse path).
 
 .. list-table::
    :header-rows: 1
