@@ -322,15 +322,16 @@ The drawn second-path latch draws 57 uW at tt and 1.45 V (power bench). The firs
 
 ### Window timer and flags
 
-Two attempts at a timer locked to the clock were made:
+Three attempts at a timer locked to the clock were made, none of which works at ss, 0 C:
 
 | Attempt | Result (window_timer_block) |
 |---|---|
 | Bang-bang loop: calibration ramp, capture latch, switched-capacitor pump on vtime, matched end ramps | No lock at ss, 0 C. At tt the loop stopped stepping once its capture latch sat at mid-rail, and the line fired at 3.03 ns. 43.5 uW at tt. |
 | Eight starved inverters locked to T/2 by a linear phase detector, end at the middle tap | Locked at tt (3.39 ns) and ff, 70 C, but not at ss, 0 C, where even the fastest line needs about 5.2 ns, because every plain pfet_01v8 rise is slow (three small stages took 1.94 ns). The buffers after the taps put wend_up at 2.41 ns at tt against 1.736 ns. 11.3 uW at tt. |
+| One calibration ramp, precharged by a pulse at clk's rising edge and locked to clk's falling edge by a linear phase detector with series-stack pumps, and three matched copies with smaller MIMs | Did not lock at tt or ss, 0 C. The fixed delay from clk's edge to a ramp's firing (precharge pulse and detector) was about 1.9 ns at tt and over 4 ns at ss, so no capacitor ratio brings the end near 1.75 ns. 39.8 uW at tt. |
 
-A pfet_01v8 gives 7.9 uA a micron at ss, 0 C, and a 4 um device took 422 ps to raise 10 fF, so every rising edge in the timed path costs about as much as the margin. The flags of both attempts never set full at ss, 0 C, 1.3 V (pulse_flags_block, 9 failures), and drew 2.8 to 5.4 uW at tt.
+A pfet_01v8 gives 7.9 uA a micron at ss, 0 C, and a 4 um device took 422 ps to raise 10 fF, so every rising edge in the timed path costs about as much as the margin. Every attempt put a pfet_01v8 rising edge from the rail into the timed path (a precharge, a detector's second stage, a line's pull-up or an output buffer) outside the loop, or made the loop's fastest setting too slow at ss. A fourth design should keep every rising edge inside the loop and every edge outside it an nMOS one: for example ramps that are reset to ground by an nfet_01v8_lvt and charged through the calibrated device, detected by an nMOS-input inverter near 0.45 V, or a line of four stages of T/8 each whose middle tap drives the load itself, with every stage loaded alike. The flags of both attempts never set full at ss, 0 C, 1.3 V (pulse_flags_block, 9 failures), and drew 2.8 to 5.4 uW at tt.
 
 ### Whole circuit with an ideal end
 
-To check the latch and the stage together before the timer exists, one scratch run replaced the window timer with ideal sources (window end at T/4, mark at 1.55 ns after each zero crossing) and ran regulate at tt and 1.45 V on the schematics. This is not a design figure, because an ideal source stands between the blocks. The rail regulated at 0.9995 V with 2.0 mV of ripple, but at 144 MHz, with 67.9 uW of control power (18.0 uW from the sense pins) and 26.6 % efficiency, although the run started at 36 MHz. From the presets' VCON the first pulses at 36 MHz were too small, the window end set full, and the selector stepped up. At 144 MHz and 100 uA a pulse carries about 0.52 pC, which passes the mark, so the selector never steps down. Stepping down needs a mark above 150 uA / 288 MHz = 0.52 pC and below Qmax / 4 = 0.68 pC (140 um, tt, 1.45 V), a window too narrow to hold over the corners. The switch must carry about four times the 144 MHz pulse in the window before the rate ladder can work at tt.
+To check the latch and the stage together before the timer exists, one scratch run replaced the window timer with ideal sources (window end at T/4, mark at 1.55 ns after each zero crossing) and ran regulate at tt and 1.45 V on the schematics. This is not a design figure, because an ideal source stands between the blocks. The rail regulated at 0.9995 V with 2.0 mV of ripple, but at 144 MHz, with 67.9 uW of control power (18.0 uW from the sense pins) and 26.6 % efficiency, although the run started at 36 MHz. From the presets' VCON the first pulses at 36 MHz were too small, the window end set full, and the selector stepped up. At 144 MHz and 100 uA a pulse carries about 0.52 pC, which passes the mark, so the selector never steps down. Stepping down needs a mark above 150 uA / 288 MHz = 0.52 pC and below Qmax / 4 = 0.68 pC (140 um, tt, 1.45 V), a window too narrow to hold over the corners. The switch must carry about four times the 144 MHz pulse in the window before the rate ladder can work at tt. A second scratch run with the mark at 1.63 ns, where a pulse carries about Qmax / 4, and VCON preset to 0.670 V gave the same outcome (0.749 mV, 144 MHz, 26.8 %, 68.0 uW). The first rate clock, 50 ns in, stepped the selector up, because at that VCON the 36 MHz pulses were still window-limited (the rail rose to 1.015 V), and the first-cut flags read the switch gate, which returns about 0.25 ns after the end.
