@@ -26,6 +26,23 @@ if t_rail lt 5.999u
   resume
 end
 delete all
+
+* Run on to 6 us while the rail still drifts
+* A rail that moves by more than 2 mV over its last 0.25 us has not settled,
+* however close to its level it looks.
+let t_end = time[length(time) - 1]
+let t_quarter = t_end - 0.25u
+let t_half = t_end - 0.5u
+meas tran drift_late avg v(vdd) from=$&t_quarter to=$&t_end
+meas tran drift_early avg v(vdd) from=$&t_half to=$&t_quarter
+let drift_mv = 1000*abs(drift_late - drift_early)
+echo "startup: stopped at $&t_end s with $&drift_mv mV of drift over the last 0.25 us"
+if drift_mv gt 2
+  if t_end lt 5.999u
+    echo "startup: the rail still drifts, so the run goes on to 6 us"
+    resume
+  end
+end
 let t_end = time[length(time) - 1]
 let t_final = t_end - 0.5u
 let end_us = 1e6*t_end

@@ -77,14 +77,20 @@ Each block passes its own configuration in CI (DRC in KLayout and Magic, LVS, an
 
 ### Power at 144 MHz, tt
 
-| Block | Power | Source |
+Mean current of each block from the rail, from one whole-circuit run each at 1.45 and 1.3 V on the extracted core of d78d425 (power bench, `make power`).
+
+| Block | 1.45 V | 1.3 V |
 |---|---|---|
-| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V, schematic |
-| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V, schematic |
-| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V, schematic) less the two rows above |
-| Drawn core's wiring | about 55 uW | control_uw on the extracted core (161.7 uW) against the schematic (105.6 uW), 1.45 V |
-| Gate drivers, from the rail | 2.8 uW | power fixture, schematic |
-| Held-off power stages, from the rail | 16 to 19 uW | switch_off, extracted |
+| Delay latches, both | 113.7 uA | 60.0 uA |
+| Switches' rail port, both | 31.8 uA | 44.1 uA |
+| PFM selector | 8.9 uA | 9.5 uA |
+| Gate drivers, both | 3.7 uA | 12.7 uA |
+| Comparators, both | 2.9 uA | 2.8 uA |
+| Divider | 1.9 uA | 1.9 uA |
+| OTA | 1.4 uA | 1.4 uA |
+| Sense pins | 31.1 uW | 31.6 uW |
+| Clock input | 2.0 uW | 2.0 uW |
+| Control power | 161.7 uW | 108.6 uW |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -92,7 +98,7 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 
 You need the tool `signoff`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. You also need ngspice 45 and the sky130A PDK under `$PDK_ROOT`, and Python 3 with `venv`.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit regulating 100 uA at the typical corner:
+Two commands do all the set-up on a fresh machine. The first draws the core and runs the main job, the whole circuit regulating 100 uA at the typical corner (it exits with status 1 while the efficiency and control_power rows miss):
 
     make regulate
 
@@ -100,7 +106,7 @@ The second is the test command. It runs the unit tests and then `signoff run` on
 
     make check
 
-`make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make plots` runs regulate, startup, trim and the model bench at tt and redraws the datasheet's plots from them, which takes about 45 minutes of one core. `make model-records` runs the model at tt at 0, 27 and 70 C for the trim error over temperature, `make logic-flow` takes the selector's RTL through the OpenROAD flow, and `make vectors` remakes the RTL vectors that pfm_logic compares against. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
+`make power` runs the whole circuit at tt at 1.45 and 1.3 V with a 0 V source in every block's supply and prints each block's current. `make pfm` runs the whole-circuit PFM stepping benches, which are too long for CI, and `make crossings` runs each block's shortest bench at the corner crossings. `make plots` runs regulate, startup, trim and the model bench at tt and redraws the datasheet's plots from them, which takes about 45 minutes of one core. `make model-records` runs the model at tt at 0, 27 and 70 C for the trim error over temperature, `make logic-flow` takes the selector's RTL through the OpenROAD flow, and `make vectors` remakes the RTL vectors that pfm_logic compares against. `make layout` draws the core blocks into build/gds/. The results of each run land in `build/signoff/`.
 
 ## Files
 

@@ -123,16 +123,22 @@ On the schematic with the same 56 um switch, the rail regulated at every corner 
 
 ## Power at 144 MHz
 
-The selector holds 144 MHz at 100 uA at every corner. The control power at tt splits as follows.
+The selector holds 144 MHz at 100 uA at every corner. The table gives each block's mean current from the rail at tt, from one whole-circuit run each at 1.45 and 1.3 V on the extracted core of commit d78d425 (power bench, `make power`), which copies the top level with a 0 V source in every block's supply. The control power of the last row is the sum that control_power judges: the rail-fed control blocks, the sense pins and the clock input.
 
-| Block | Power | Source |
+| Block | 1.45 V | 1.3 V |
 |---|---|---|
-| Comparators (two), from the sense pins and the rail | about 20 uW | power fixture of the pulse path, 1.45 V, schematic |
-| Delay latches (two), from the rail | 23 to 50 uW, depending on how often the VCON ramp fires | power fixture, 1.3 to 1.6 V, schematic |
-| PFM selector, OTA, divider, clock input and the rest of the latches' activity | 35 to 60 uW | regulate's control_uw (106 uW at 1.45 V, schematic) less the two rows above |
-| Wiring of the drawn core | about 55 uW | control_uw on the extracted core (161.7 uW) against the schematic (105.6 uW), 1.45 V |
-| Gate drivers, from the rail | 2.8 uW | power fixture, schematic |
-| Held-off power stages, from the rail | 16 to 19 uW | switch_off, extracted core |
+| Delay latches, both | 113.7 uA | 60.0 uA |
+| Switches' rail port (vmax return, bias, rail detector), both | 31.8 uA | 44.1 uA |
+| PFM selector | 8.9 uA | 9.5 uA |
+| Gate drivers, both | 3.7 uA | 12.7 uA |
+| Comparators, both | 2.9 uA | 2.8 uA |
+| Divider | 1.9 uA | 1.9 uA |
+| OTA | 1.4 uA | 1.4 uA |
+| Sense pins | 31.1 uW | 31.6 uW |
+| Clock input | 2.0 uW | 2.0 uW |
+| Control power | 161.7 uW | 108.6 uW |
+
+The switches' rail port and the gate drivers are outside control_power, but the rail supplies them, so they lower the efficiency. Most of the latches' current flows in fights before and after the trip, which the third pulse path removes (Dinrex architecture).
 
 ## Area
 

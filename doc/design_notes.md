@@ -123,6 +123,23 @@ regulate at tt and 1.45 V, on the schematic before the core was drawn, took 157 
 
 The start-up bench now stops 3 us after the rail first reaches 0.97 V, and runs the whole 6 us only where the rail never gets there. At tt on the extracted core of d78d425 it stopped at 3.98 us and took 360 s of CPU (signoff sim, timed with /usr/bin/time), with a settling time of 2.04 us and a peak of 1.0657 V against 2.10 us and 1.066 V from the 6 us run. The settling time moved because the final level is now read over the last 0.5 us before the stop.
 
+The first version of that stop let a rail that was still drifting read as settled. In the clean-clone CI run of 9ad67f8 the rail at ss, 0 C and 1.6 V was stopped at 3.83 us while still falling by 6.1 mV in its last 0.25 us, and the bench printed a settling time of 3.03 us, against 5.05 us from the 6 us run. The bench now runs on to 6 us whenever the rail moves by more than 2 mV over its last 0.25 us. At the corners that stopped early in that run the drift was 0.66 to 0.92 mV.
+
+The clean-clone CI run of 9ad67f8 (.ci/run with an empty HOME on this 8-core machine, with one designer's block runs of at most two ngspice processes beside it for its first 15 minutes) took 24.8 minutes and 154 CPU-minutes (9175.6 s user, 68.1 s system) and ended SIGNOFF OPEN with exit 0. Its figures are those of the runs of 0902065 and b6a92b8 to the digits recorded, so the clock timed from the pins moved none of them. The wall time of each bench's runs, from their folders' time stamps, was:
+
+| Bench | Runs | Wall time, total | Longest run |
+|---|---|---|---|
+| dc_trim | 15 | 61.2 minutes | 5.3 minutes |
+| startup | 5 | 44.1 minutes | 10.1 minutes |
+| regulate | 8 | 28.8 minutes | 4.3 minutes |
+| model_dc | 5 | 12.8 minutes | 3.1 minutes |
+| model | 5 | 9.3 minutes | 2.1 minutes |
+| pfm_logic | 3 | 6.2 minutes | 2.1 minutes |
+| trim, window, switch_off | 13 | 5.1 minutes | 0.7 minutes |
+| logic_flow, logic_bench | 2 | 1.3 minutes | 1.3 minutes |
+
+The regulate decks did not change, yet a regulate run took 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 245 CPU-minutes.
+
 `signoff sim signoff/rectifier.toml regulate --corner tt` runs regulate four times: at tt, and at tt with amp 1.3, 1.45 and 1.6 V for the efficiency and control_power rows. The runs at tt and at tt with amp 1.45 V printed identical figures, so one of them is spent twice in every CI run. The locked rows ask for both, and the command does not merge them.
 
 `make regulate` from a fresh clone of 0c73c74, with an empty HOME, set up the Python environment, drew the core and ran the four regulate runs in 160 s of wall time and 602 s of CPU. It printed regulation_typical at 2.67 mV and exits with status 1, because the efficiency and control_power rows miss.
