@@ -47,7 +47,7 @@ def metered_top(top_text, ports):
     """Return the top level with a 0 V meter in each block's vdd port, and the meters' names."""
     out = []
     meters = []
-    for line in top_text.splitlines():
+    for line in re.sub(r"\n\+", " ", top_text).splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             out.append(line)

@@ -22,7 +22,8 @@ CELLS = """.subckt latch rf trip
 TOP = """.subckt top rfp vdd vdd_ctl vss
 XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 xlat_up rfp trip vcon vdd_ctl vss latch
-xdrv_up trip gate vmax vdd vss driver
+xdrv_up trip gate vmax
++ vdd vss driver
 xsw_up rfp gate vdd vdd vss switch
 .ends
 """
@@ -44,6 +45,7 @@ def test_meter_goes_in_the_vdd_port_only():
     assert "vm_xlat_up vdd_ctl vdd_xlat_up 0" in lines
     assert "xsw_up rfp gate vdd vdd_xsw_up vss switch" in lines
     assert "vm_xsw_up vdd vdd_xsw_up 0" in lines
+    assert "xdrv_up trip gate vmax vdd_xdrv_up vss driver" in lines
     assert any(line.startswith("XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1") for line in lines)
 
 
