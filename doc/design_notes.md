@@ -123,7 +123,7 @@ regulate at tt and 1.45 V, on the schematic before the core was drawn, took 157 
 
 The start-up bench now stops 3 us after the rail first reaches 0.97 V, and runs the whole 6 us only where the rail never gets there. At tt on the extracted core of d78d425 it stopped at 3.98 us and took 360 s of CPU (signoff sim, timed with /usr/bin/time), with a settling time of 2.04 us and a peak of 1.0657 V against 2.10 us and 1.066 V from the 6 us run. The settling time moved because the final level is now read over the last 0.5 us before the stop.
 
-The first version of that stop let a rail that was still drifting read as settled. In the clean-clone CI run of 9ad67f8 the rail at ss, 0 C and 1.6 V was stopped at 3.83 us while still falling by 6.1 mV in its last 0.25 us, and the bench printed a settling time of 3.03 us, against 5.05 us from the 6 us run. The bench now runs on to 6 us whenever the rail moves by more than 2 mV over its last 0.25 us. At the corners that stopped early in that run the drift was 0.66 to 0.92 mV. Run on to 6 us, the start-up at ss, 0 C and 1.6 V ends at 0.949 V, more than 50 mV from 1.0 V, so it prints no figure. With the clock at the source's phase, as before, the same run ends at 0.961 V and prints 5.05 us and 1.120 V (scratch runs of the start-up bench on 204cac8 and on it with the old clock), so that corner's rail is still falling at 6 us either way, and the clock's 0.25 ns decides only which side of the 50 mV line it ends on.
+The first version of that stop let a rail that was still drifting read as settled. In the clean-clone CI run of 9ad67f8 the rail at ss, 0 C and 1.6 V was stopped at 3.83 us while still falling by 6.1 mV in its last 0.25 us, and the bench printed a settling time of 3.03 us, against 5.05 us from the 6 us run. The bench now runs on to 6 us whenever the rail moves by more than 2 mV over its last 0.25 us. At the corners that stopped early in that run the drift was 0.66 to 0.92 mV. Run on to 6 us, the start-up at ss, 0 C and 1.6 V ends at 0.949 V, more than 50 mV from 1.0 V, so it prints no figure. With the clock at the source's phase, as before, the same run ends at 0.961 V and prints 5.05 us and 1.120 V (start-up bench at that corner on the tree of 74ba3ea, and on the same tree with the clock of whole.inc before 204cac8), so that corner's rail is still falling at 6 us either way, and the clock's 0.25 ns decides only which side of the 50 mV line it ends on.
 
 The clean-clone CI run of 9ad67f8 (.ci/run with an empty HOME on this 8-core machine, with one designer's block runs of at most two ngspice processes beside it for its first 15 minutes) took 24.8 minutes and 154 CPU-minutes (9175.6 s user, 68.1 s system) and ended SIGNOFF OPEN with exit 0. Its figures are those of the runs of 0902065 and b6a92b8 to the digits recorded, so the clock timed from the pins moved none of them. The wall time of each bench's runs, from their folders' time stamps, was:
 
