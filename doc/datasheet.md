@@ -66,10 +66,10 @@ The stretch rows gate nothing. ripple_stretch (at most 5.2 mV) is met where ripp
 
 | Row | Limit | tt | ss_0c_rf1v3 | ss_0c_rf1v6 | ff_70c_rf1v3 | ff_70c_rf1v6 | Status |
 |---|---|---|---|---|---|---|---|
-| startup_time | at most 10 us | 2.10 us | no figure, the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | 5.05 us | 3.20 us | 2.03 us | unmet |
-| startup_peak | at most 1.1 V | 1.066 V | no figure | 1.120 V | 1.021 V | 1.085 V | unmet |
+| startup_time | at most 10 us | 2.04 us | no figure, the rail reaches 0.98 V and falls back to 0.71 V after the hand-over | no figure, the rail is still falling at 6 us (0.949 V) | 3.16 us | 2.00 us | unmet |
+| startup_peak | at most 1.1 V | 1.066 V | no figure | no figure (peak 1.120 V) | 1.021 V | 1.085 V | unmet |
 
-The start-up runs from a discharged rail into 10 kOhm, at each corner's own RF amplitude. All figures are from the extracted core, startup bench, CI run of 05d4abb.
+The start-up runs from a discharged rail into 10 kOhm, at each corner's own RF amplitude, and stops 3 us after the rail first reaches 0.97 V, or at 6 us while the rail still drifts by more than 2 mV over 0.25 us. All figures are from the extracted core, startup bench, CI run of dd0c7c0, with the clock timed from the pins' zero crossing. The run of 05d4abb, with the clock at the source's phase and every run 6 us long, gave 2.10, 3.20 and 2.03 us at tt and ff, and 5.05 us and 1.120 V at ss, 0 C and 1.6 V.
 
 ### Pulse path
 
@@ -206,7 +206,7 @@ The following rows and parts are not met or not built yet.
 - Efficiency is 21 to 29 % at tt against 40 %, and control power is 109 to 162 uW against 50 uW. The drawn latch's 185 fF of wiring and the trip nodes, which toggle at 144 MHz, take most of it.
 - The trimmed error meets its limit at tt only. At ss, 0 C and 1.6 V it is 42 to 47 mV with VCON at the rail, at ss, 0 C and 1.3 V the trimmed rail does not settle, and at ff, 70 C the reading does not settle within 0.9 us.
 - window_reverse is 21.0 % at ss, 0 C, where the drawn latch arms late. With the schematic latch it was 0.23 % at ss, 0 C.
-- Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic).
+- Start-up at ss, 0 C and 1.3 V reaches 0.98 V and hands over at 2.88 us, but the main path cannot hold the rail, which falls to 0.71 V. At ss, 0 C and 1.6 V the peak is 1.120 V against 1.1 V (1.0995 V on the schematic), and the rail is still falling at 6 us.
 - The model's rows have no figure at ss, 0 C, where no VCON carries 100 uA with the drawn latch. The loop's phase margin is 17 to 28 degrees against 45, because the loop crosses over above the OTA's output pole. Three compensations with more margin were tried, and the one that reached 52 to 57 degrees let the rail overshoot to 1.18 V at start-up (design notes, Compensation). At 80 uA the selector hunts between 144 and 36 MHz, because the long flag's threshold sits at the 80 uA pulse.
 - The routed selector (logic flow) is timed with the sky130_fd_sc_hd Liberty at 1.60 and 1.95 V, because the PDK has no view at the 1.0 V rail, so it shows that the RTL maps and routes, not that a cell version would work on the rail.
 - The whole circuit has run only at 144 MHz at 100 uA. The 36 and 18 MHz rates, the long flag's hunting range, and a late wake arming the first up half at ff, 70 C are not checked.

@@ -125,20 +125,20 @@ The start-up bench now stops 3 us after the rail first reaches 0.97 V, and runs 
 
 The first version of that stop let a rail that was still drifting read as settled. In the clean-clone CI run of 9ad67f8 the rail at ss, 0 C and 1.6 V was stopped at 3.83 us while still falling by 6.1 mV in its last 0.25 us, and the bench printed a settling time of 3.03 us, against 5.05 us from the 6 us run. The bench now runs on to 6 us whenever the rail moves by more than 2 mV over its last 0.25 us. At the corners that stopped early in that run the drift was 0.66 to 0.92 mV. Run on to 6 us, the start-up at ss, 0 C and 1.6 V ends at 0.949 V, more than 50 mV from 1.0 V, so it prints no figure. With the clock at the source's phase, as before, the same run ends at 0.961 V and prints 5.05 us and 1.120 V (start-up bench at that corner on the tree of 74ba3ea, and on the same tree with the clock of whole.inc before 204cac8), so that corner's rail is still falling at 6 us either way, and the clock's 0.25 ns decides only which side of the 50 mV line it ends on.
 
-The clean-clone CI run of 9ad67f8 (.ci/run with an empty HOME on this 8-core machine, with one designer's block runs of at most two ngspice processes beside it for its first 15 minutes) took 24.8 minutes and 154 CPU-minutes (9175.6 s user, 68.1 s system) and ended SIGNOFF OPEN with exit 0. Its figures are those of the runs of 0902065 and b6a92b8 to the digits recorded, so the clock timed from the pins moved none of them. The wall time of each bench's runs, from their folders' time stamps, was:
+The clean-clone CI run of dd0c7c0 (.ci/run with an empty HOME on this 8-core machine, with one scratch start-up run beside it for its first 15 minutes) took 23.2 minutes and 147 CPU-minutes (8766.4 s user, 60.2 s system) and ended SIGNOFF OPEN with exit 0. The run of 9ad67f8, with the first version of the stop, took 24.8 minutes and 154 CPU-minutes. Their figures are those of the runs of 0902065 and b6a92b8 to the digits recorded, except the start-up at ss, 0 C, so the clock timed from the pins moved none of the others. The wall time of each bench's runs in dd0c7c0, from their folders' time stamps, was:
 
 | Bench | Runs | Wall time, total | Longest run |
 |---|---|---|---|
-| dc_trim | 15 | 61.2 minutes | 5.3 minutes |
-| startup | 5 | 44.1 minutes | 10.1 minutes |
-| regulate | 8 | 28.8 minutes | 4.3 minutes |
-| model_dc | 5 | 12.8 minutes | 3.1 minutes |
-| model | 5 | 9.3 minutes | 2.1 minutes |
+| dc_trim | 15 | 56.0 minutes | 4.9 minutes |
+| startup | 5 | 42.4 minutes | 10.2 minutes |
+| regulate | 8 | 23.9 minutes | 3.1 minutes |
+| model_dc | 5 | 10.8 minutes | 2.7 minutes |
+| model | 5 | 7.2 minutes | 1.6 minutes |
 | pfm_logic | 3 | 6.2 minutes | 2.1 minutes |
-| trim, window, switch_off | 13 | 5.1 minutes | 0.7 minutes |
-| logic_flow, logic_bench | 2 | 1.3 minutes | 1.3 minutes |
+| trim, window, switch_off | 13 | 4.7 minutes | 0.6 minutes |
+| logic_flow, logic_bench | 2 | 1.0 minutes | 1.0 minutes |
 
-The regulate decks did not change, yet a regulate run took 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 245 CPU-minutes.
+The faults took 86 s and the four block configurations under 1 minute each. The regulate decks did not change, yet a regulate run took 3.0 to 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 245 CPU-minutes.
 
 `signoff sim signoff/rectifier.toml regulate --corner tt` runs regulate four times: at tt, and at tt with amp 1.3, 1.45 and 1.6 V for the efficiency and control_power rows. The runs at tt and at tt with amp 1.45 V printed identical figures, so one of them is spent twice in every CI run. The locked rows ask for both, and the command does not merge them.
 
