@@ -138,7 +138,7 @@ The clean-clone CI run of dd0c7c0 (.ci/run with an empty HOME on this 8-core mac
 | trim, window, switch_off | 13 | 4.7 minutes | 0.6 minutes |
 | logic_flow, logic_bench | 2 | 1.0 minutes | 1.0 minutes |
 
-The faults took 86 s and the four block configurations under 1 minute each. The regulate decks did not change, yet a regulate run took 3.0 to 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 245 CPU-minutes.
+The faults took 86 s and the four block configurations under 1 minute each. The regulate decks did not change, yet a regulate run took 3.0 to 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 235 CPU-minutes.
 
 `signoff sim signoff/rectifier.toml regulate --corner tt` runs regulate four times: at tt, and at tt with amp 1.3, 1.45 and 1.6 V for the efficiency and control_power rows. The runs at tt and at tt with amp 1.45 V printed identical figures, so one of them is spent twice in every CI run. The locked rows ask for both, and the command does not merge them.
 
