@@ -5,8 +5,9 @@
 * rail, VCON and the compensation node
 .ic v(vdd)={preset_vdd} v(xdut.vcon)={preset_vcon} v(xdut.xota.comp)={preset_vcon}
 
-* start-up path latched off, as it is once the rail has started
-.ic v(xdut.started)={preset_vdd} v(xdut.started_dn)={preset_vdd}
+* start-up path latched off, as it is once the rail has started, and the
+* window timer locked
+.ic v(xdut.started)={preset_vdd} v(xdut.started_dn)={preset_vdd} v(xdut.xtimer.vtime)={preset_vtime}
 .ic v(xdut.xsw_up.enable)=0 v(xdut.xsw_dn.enable)=0
 
 * Selector with its counter at zero, just before a clk rising edge. Only the

@@ -29,6 +29,7 @@
 .param preset_seen = {settled_slow ? (settled_high ? ss_0c_rf1v6_seen : ss_0c_rf1v3_seen) : settled_fast ? (settled_high ? ff_70c_rf1v6_seen : ff_70c_rf1v3_seen) : tt_seen}
 
 * Fixture and presets
+.include vtime.inc
 .include rf_source.inc
 .include ../spice/pfm_selector.spice
 .include ../spice/rectifier.spice

@@ -19,10 +19,16 @@ xdrv_up trip_up armed_up gate_up vmax_up vdd 0 gate_driver
 xdrv_dn trip_dn armed_dn gate_dn vmax_dn vdd 0 gate_driver
 xcmp_up rfp rfn vmax_up trip_up vdd 0 comparator
 xcmp_dn rfn rfp vmax_dn trip_dn vdd 0 comparator
-xlat_up rfp trip_up rfn gate_up wake vcon armed_up full long vdd 0 delay_latch
-xlat_dn rfn trip_dn rfp gate_dn wake vcon armed_dn full_dn long_dn vdd 0 delay_latch
+xlat_up rfp rfn trip_up wake vcon wend_up armed_up vend_up vdd 0 delay_latch
+xlat_dn rfn rfp trip_dn wake vcon wend_dn armed_dn vend_dn vdd 0 delay_latch
+xtimer clk vdd wend_up wend_dn mark_up vdd 0 window_timer
+xflags trip_up armed_up gate_up vend_up wend_up mark_up full long vdd 0 pulse_flags
 cflags full 0 5f
 clong long 0 5f
+
+* clock through 1 kOhm, rising at the open pins' upward zero crossing
+bclk clkgen 0 v = {vdd}*(0.5 + 0.5*tanh(24*sin(rf_w*(time - rf_lag))))
+rclk clkgen clk 1k
 
 * wake in every second RF cycle, from the zero crossing, through 1 kOhm
 * A half arms while its node is low, so wake in cycle 16 enables the up pulse
@@ -34,8 +40,11 @@ rwake wake_src wake 1k
 vvcon vcon_src 0 0.5
 rvcon vcon_src vcon 10k
 
-* start-up path latched off, as it is once the rail has started
+* start-up path latched off, as it is once the rail has started, and the
+* window timer locked
+.include vtime.inc
 .ic v(started_up)={vdd} v(started_dn)={vdd} v(xsw_up.enable)=0 v(xsw_dn.enable)=0
+.ic v(xtimer.vtime)={preset_vtime}
 
 .control
 * Compare the enabled cycle 17 with the idle cycle 18. The currents that only

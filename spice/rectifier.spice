@@ -18,8 +18,10 @@ xdrv_dn trip_dn armed_dn gate_dn vmax_dn vdd vss gate_driver
 * Pulse generation
 xcmp_up rfp_sense rfn_sense vmax_up trip_up vdd_ctl vss comparator
 xcmp_dn rfn_sense rfp_sense vmax_dn trip_dn vdd_ctl vss comparator
-xlat_up rfp_sense trip_up rfn_sense gate_up wake vcon armed_up full long vdd_ctl vss delay_latch
-xlat_dn rfn_sense trip_dn rfp_sense gate_dn wake vcon armed_dn full_dn long_dn vdd_ctl vss delay_latch
+xlat_up rfp_sense rfn_sense trip_up wake vcon wend_up armed_up vend_up vdd_ctl vss delay_latch
+xlat_dn rfn_sense rfp_sense trip_dn wake vcon wend_dn armed_dn vend_dn vdd_ctl vss delay_latch
+xtimer clk started wend_up wend_dn mark_up vdd_ctl vss window_timer
+xflags trip_up armed_up gate_up vend_up wend_up mark_up full long vdd_ctl vss pulse_flags
 
 * Regulation loop
 xdiv vdd_ctl sen trim0 trim1 trim2 trim3 trim4 vss sense_divider
@@ -38,5 +40,9 @@ CW_VCON vcon vss 10f
 CW_SEN sen vss 5f
 CW_FULL full vss 5f
 CW_LONG long vss 5f
+CW_WEND_UP wend_up vss 10f
+CW_WEND_DN wend_dn vss 10f
+CW_MARK_UP mark_up vss 5f
+CW_VEND_UP vend_up vss 5f
 
 .ends rectifier

@@ -20,10 +20,16 @@ xdrv_up trip_up armed_up gate_up vmax_up rail 0 gate_driver
 xdrv_dn trip_dn armed_dn gate_dn vmax_dn rail 0 gate_driver
 xcmp_up rfp rfn vmax_up trip_up rail 0 comparator
 xcmp_dn rfn rfp vmax_dn trip_dn rail 0 comparator
-xlat_up rfp trip_up rfn gate_up wake vcon armed_up full long rail 0 delay_latch
-xlat_dn rfn trip_dn rfp gate_dn wake vcon armed_dn full_dn long_dn rail 0 delay_latch
+xlat_up rfp rfn trip_up wake vcon wend_up armed_up vend_up rail 0 delay_latch
+xlat_dn rfn rfp trip_dn wake vcon wend_dn armed_dn vend_dn rail 0 delay_latch
+xtimer clk rail wend_up wend_dn mark_up rail 0 window_timer
+xflags trip_up armed_up gate_up vend_up wend_up mark_up full long rail 0 pulse_flags
 cflags full 0 5f
 clong long 0 5f
+
+* clock through 1 kOhm, rising at the open pins' upward zero crossing
+bclk clkgen 0 v = {rail_v}*(0.5 + 0.5*tanh(24*sin(rf_w*(time - rf_lag))))
+rclk clkgen clk 1k
 
 * wake high for cycles 0 to {on_cycles}, then low, through 1 kOhm
 vwake wake_src 0 pwl(0 {rail_v} {on_cycles*rf_period} {rail_v} {on_cycles*rf_period + 100p} 0)
@@ -33,8 +39,10 @@ rwake wake_src wake 1k
 vvcon vcon_src 0 pwl({vcon_pwl})
 rvcon vcon_src vcon 10k
 
-* start-up path latched off
+* start-up path latched off, window timer locked
+.include {root}/benches/vtime.inc
 .ic v(started)={rail_v} v(started_dn)={rail_v} v(xsw_up.enable)=0 v(xsw_dn.enable)=0
+.ic v(xtimer.vtime)={preset_vtime}
 
 .control
 set num_threads=1

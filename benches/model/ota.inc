@@ -14,8 +14,8 @@ cvcon vcon 0 10f
 
 * both latches idle on a supply of their own, with the up node high
 vlatch latch_vdd 0 {rail_v}
-xlat_up latch_vdd trip_up 0 latch_vdd latch_vdd vcon armed_up full long latch_vdd 0 delay_latch
-xlat_dn 0 trip_dn latch_vdd latch_vdd latch_vdd vcon armed_dn full_dn long_dn latch_vdd 0 delay_latch
+xlat_up latch_vdd 0 trip_up latch_vdd vcon 0 armed_up vend_up latch_vdd 0 delay_latch
+xlat_dn 0 latch_vdd trip_dn latch_vdd vcon 0 armed_dn vend_dn latch_vdd 0 delay_latch
 rtrip_up trip_up 0 1meg
 rtrip_dn trip_dn 0 1meg
 
