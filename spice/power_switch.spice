@@ -3,10 +3,10 @@
 .subckt power_switch rf rfo gate vmax out started vdd vss
 
 * switch rf to out
-* 56 um carries about 0.71 pC in the capped pulse at ss, 0 C and 1.3 V
-* (window bench), enough for 100 uA and the rail-fed control at 144 MHz. At
-* 40 um the rail collapsed there.
-XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 mult=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 224 um carries about 1.9 pC at tt and 1.3 V with the pulse ended 1.8 ns
+* after the zero crossing. Wider devices carry more but open too late at ss,
+* 0 C and 1.3 V.
+XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=32 mult=32 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * clamp the opposite node
 XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -17,9 +17,8 @@ XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45
 XMselrf vmax bias rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Tie vmax to rf while the switch conducts, so that the gate's charge at
 * turn-off comes from the tank. It is off whenever the switch is off.
-XMboost vmax gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Return vmax to the rail in the low half-cycle. Wider than the boost, so a
-* late pulse end cannot hold vmax on the falling node.
+XMboost vmax gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* return vmax to the rail in the low half-cycle
 XMselvdd vmax rf vdd vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias the rf selector
@@ -31,6 +30,12 @@ XMsink3 sink2 vdd sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 p
 XMsink4 sink3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 300 fF keeps rf from pumping the bias through the selector gate
 XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=10
+
+* hold vmax at the pulse end
+* About 0.8 pF supplies the switch gate's charge at turn-off. Without it vmax
+* sags onto the rising gate at ss and 0 C, and the gate stalls below the rail
+* with the switch on. A larger cap pumps charge into the rail at 1.6 V.
+XCvmax vmax vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * start the rail
 * While the rail is low, a second switch is gated from the opposite node and
