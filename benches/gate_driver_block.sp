@@ -14,8 +14,8 @@ vtrip trip 0 pulse(0 {vdd} 1n 50p 50p 2n 10n)
 
 xdut trip armed gate vmax vdd 0 gate_driver
 
-* gates of the power switch and the boost device
-cgate gate 0 520f
+* gates of the 140 um power switch and the 40 um boost device
+cgate gate 0 370f
 
 .control
 echo "gate_driver_block: tran over 3 ns"

@@ -3,39 +3,30 @@
 .subckt power_switch rf rfo gate vmax out started vdd vss
 
 * switch rf to out
-* 224 um carries about 1.9 pC at tt and 1.3 V with the pulse ended 1.8 ns
-* after the zero crossing. Wider devices carry more but open too late at ss,
-* 0 C and 1.3 V.
-XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=32 mult=32 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 140 um carries about 2.7 pC at tt and 1.45 V and 0.89 pC at ss, 0 C and
+* 1.3 V with the pulse ended 1.8 ns after the zero crossing, and 168 um opens
+* late at ss. L is 0.16 um because at 0.15 um the held-off channels leaked
+* about 500 nA at ff and 70 C.
+XMswitch rf gate out vmax sky130_fd_pr__pfet_01v8 w=7 l=0.16 m=20 mult=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * clamp the opposite node
 XMclamp rfo rf vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * select vmax
-* The rf side is gated from a diode one threshold below the rail, so it
-* conducts once rf passes the rail.
-XMselrf vmax bias rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Tie vmax to rf while the switch conducts, so that the gate's charge at
-* turn-off comes from the tank. It is off whenever the switch is off.
-XMboost vmax gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* return vmax to the rail in the low half-cycle
+* The rf side is gated from the rail. A gate one threshold below the rail
+* drained vmax into rf whenever vmax stood above the rail, and the rail paid it
+* back through the rail side, about 10 uA a port with no cycle armed.
+XMselrf vmax vdd rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMselvdd vmax rf vdd vmax sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bias the rf selector
-XMbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* four long devices in series sink about 0.3 uA
-XMsink1 bias vdd sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsink2 sink1 vdd sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsink3 sink2 vdd sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsink4 sink3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 300 fF keeps rf from pumping the bias through the selector gate
-XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=10
-
-* hold vmax at the pulse end
-* About 0.8 pF supplies the switch gate's charge at turn-off. Without it vmax
-* sags onto the rising gate at ss and 0 C, and the gate stalls below the rail
-* with the switch on. A larger cap pumps charge into the rail at 1.6 V.
-XCvmax vmax vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tie vmax to rf through the pulse
+* The boost gate follows the switch gate through about 5 kohm, so vmax stays
+* on rf until the switch gate is up and the gate's charge at turn-off comes
+* from the tank. vmax then needs no capacitor, which pumped tank charge into
+* the rail at 1.6 V. A longer resistor holds the boost on into the node's fall
+* at ss and 0 C.
+XMboost vmax boost_gate rf vmax sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRboost gate boost_gate vss sky130_fd_pr__res_high_po w=0.35 l=4
 
 * start the rail
 * While the rail is low, a second switch is gated from the opposite node and
