@@ -5,9 +5,11 @@ Dinrex delay latch in the conduction window over VCON
 .param rf_period = {1/rf_freq}
 .param rf_lag = {atan(rf_rs*rf_b/(1 + rf_rs*rf_g))/rf_w}
 .param wend_at = {1.8n + rf_lag}
+.param vcon_power = 0.7
 .csparam rf_period = {rf_period}
 .csparam vdd_level = {vdd}
 .csparam rf_lag = {rf_lag}
+.csparam vcon_power = {vcon_power}
 
 * rail, with the up switch's channel and the up latch on their own meters
 vsupply vdd 0 {vdd}
@@ -102,6 +104,32 @@ let gate_low = v(gate_up) + 2*vdd_level*(v(rfp) gt 0)
 meas tran gate_low_min min gate_low from=$&t_start to=$&t_stop
 print gate_low_min
 
+* trip reset to arming in the up node's low half-cycles, cycles 2 to 16
+* Both edges are searched from just after the latest window end, so an armed
+* that rises first gives a negative gap. A failed search also reads negative.
+let gap_min = 1
+let cycle = 2
+while cycle le 16
+  let t_from = (cycle + 0.4)*rf_period
+  let t_trip_low = 0
+  let t_armed_up = 0
+  meas tran t_trip_low when v(trip_up)=0.2 fall=1 from=$&t_from
+  meas tran t_armed_up when v(armed_up)=0.2 rise=1 from=$&t_from
+  let gap = t_armed_up - t_trip_low
+  if t_trip_low lt t_from
+    let gap = -1
+  end
+  if t_armed_up lt t_from
+    let gap = -1
+  end
+  if gap lt gap_min
+    let gap_min = gap
+  end
+  let cycle = cycle + 1
+end
+let trip_to_arm_ps = gap_min*1e12
+print trip_to_arm_ps
+
 * one row for each VCON level
 let cycle = 4
 foreach level 500 600 650 700 750 800 850
@@ -134,6 +162,47 @@ foreach level 500 600 650 700 750 800 850
   echo "latch_uw_v$level = $&latch_uw"
   let cycle = cycle + 2
 end
+
+* rerun at vcon_power, awake through cycle 5, then in cycles 9 and 13 only
+* Each wake pulse spans the cycle's arming half-cycle and its own pulse.
+echo "latch_window: tran over 14 RF cycles at VCON $&vcon_power"
+alter @vvcon[pwl] = [ 0 $&vcon_power 1 $&vcon_power ]
+let t_w1 = 5.5*rf_period
+let t_w1e = t_w1 + 100p
+let t_w2 = 8.5*rf_period
+let t_w2e = t_w2 + 100p
+let t_w3 = 9.5*rf_period
+let t_w3e = t_w3 + 100p
+let t_w4 = 12.5*rf_period
+let t_w4e = t_w4 + 100p
+let t_w5 = 13.5*rf_period
+let t_w5e = t_w5 + 100p
+alter @vwake[pwl] = [ 0 $&vdd_level $&t_w1 $&vdd_level $&t_w1e 0 $&t_w2 0 $&t_w2e $&vdd_level $&t_w3 $&vdd_level $&t_w3e 0 $&t_w4 0 $&t_w4e $&vdd_level $&t_w5 $&vdd_level $&t_w5e 0 ]
+set qf_idle_run1 = "$&qf_idle"
+let tstop = 14*rf_period
+tran 10p $&tstop 0 10p
+let iswitch = i(vswitch)
+let iforward = iswitch*(iswitch gt 0)
+let ilatch = i(vlatch)
+
+* charge and latch power at 144 MHz, cycle 4
+let t_start = 4*rf_period
+let t_stop = 5*rf_period
+let qf = 0
+let ql = 0
+meas tran qf integ iforward from=$&t_start to=$&t_stop
+meas tran ql integ ilatch from=$&t_start to=$&t_stop
+let forward_pc_power = (qf - $qf_idle_run1)*1e12
+let latch_uw_144 = 1e6*vdd_level*ql/rf_period
+print forward_pc_power latch_uw_144
+
+* latch power at 36 MHz, four cycles from the arming before cycle 9
+let t_start = 8.4*rf_period
+let t_stop = 12.4*rf_period
+let ql = 0
+meas tran ql integ ilatch from=$&t_start to=$&t_stop
+let latch_uw_36 = 1e6*vdd_level*ql/(4*rf_period)
+print latch_uw_36
 .endc
 
 .end
