@@ -29,7 +29,7 @@ The switch must be open before the node falls back through the rail, at every co
 | delay_latch | armed node with its arming and sampling devices; VCON ramp with a dynamic detector; end devices | Arms in the low half-cycle, and ends the pulse at the first of the VCON end and the window end. |
 | window_timer (new, one for both halves) | calibration ramp, phase detector on the clock, switched-capacitor pump onto vtime; an end ramp for each half and a mark ramp for the up half | Places the pulse's latest end and the long mark at fixed times after each zero crossing, locked to the clock at every corner. |
 | pulse_flags (new, up half only) | full and long flags | Tells the selector whether the window end, not VCON, ended the pulse (full), and whether the switch was still on at the mark (long). The down half has no flags, because nothing reads them. |
-| power_switch | pfet_01v8 switch with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector with a boost pMOS; start-up switch | Wide enough that the pulse that fills the window carries the charge of the Rates section, with the rail port's draw in operation at most 10 uA at tt. |
+| power_switch | pfet_01v8 switch of 140 um at L 0.16 um with its drain on a port of its own; nfet_01v8_lvt clamp of the opposite node; vmax selector, its tank-side device gated from the rail; a boost pMOS whose gate follows the switch gate through about 5 kOhm; start-up switch | The boost holds vmax on the node until the gate is up, so the tank supplies the gate's turn-off charge, and no bias string or MIM on vmax is needed. |
 
 ### Arming
 
@@ -37,7 +37,7 @@ armed is charged from a local wake buffer in the low half-cycle by one wide pfet
 
 ### PWM end
 
-The VCON ramp is precharged through a pMOS gated by the node itself, which conducts only while the node is below about the rail less a pMOS threshold, and discharged under VCON through an nMOS gated by the node and the starving nfet_01v8 from the moment the node passes an nMOS threshold. The ramp therefore starts ahead of the trip, a high VCON ends the pulse before the switch gate falls, and the charge of a pulse runs down to zero with no skip decision. The precharge and the discharge overlap only while the node is between the two thresholds (at most about 0.3 ns at ff and 70 C, limited by the starving current). The ramp's detector has no static path: done is reset low by an nMOS gated by the opposite node, after the ramp has been precharged by the node's fall, and pulled up by a pMOS gated by the ramp. done drives the VCON end device on armed. The delay falls with VCON from beyond the window end (VCON 0.5 V) to before the trip (VCON at the top of the OTA's range, 0.85 V) at every corner and amplitude.
+The VCON ramp is precharged through a pMOS gated by the node itself, which conducts only while the node is below about the rail less a pMOS threshold, and discharged under VCON through the starving nfet_01v8 (6/0.25 um, on top of the stack so that the stack's inner nodes cannot share charge with the ramp), an nMOS gated by the local wake buffer and an nMOS gated by the node, from the moment the node passes an nMOS threshold. The ramp therefore starts ahead of the trip, a high VCON ends the pulse before the switch gate falls, and the charge of a pulse runs down to zero with no skip decision. The precharge and the discharge overlap only while the node is between the two thresholds, limited by the starving current. The ramp's detector has no path from the rail: vend is pulled up by a pMOS from the node itself, gated by the ramp, and pulled down by an nMOS gated by the ramp, so its rising edge grows stronger as the node rises and costs the rail nothing. vend drives the VCON end device on armed. Two small nMOS devices gated by trip and by the opposite node hold armed low while trip is still high in the low half-cycle, so the switch gate cannot fall there whatever the race between trip's reset and arming. The charge falls with VCON from the window-limited value at 0.65 V to almost nothing at 0.8 V at every corner (latch_window).
 
 ### Window end
 
