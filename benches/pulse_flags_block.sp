@@ -33,7 +33,7 @@ cfull full 0 5f
 clong long 0 5f
 
 * start with both flags clear
-.ic v(xdut.fi)=0 v(xdut.li)=0 v(xdut.fi_b)={vdd} v(xdut.li_b)={vdd}
+.ic v(xdut.full_q)=0 v(xdut.long_q)=0 v(xdut.full_q_b)={vdd} v(xdut.long_q_b)={vdd} v(xdut.long_node)={vdd} v(xdut.full_node)={vdd}
 
 .control
 let half = vdd_level/2

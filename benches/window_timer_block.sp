@@ -37,37 +37,52 @@ xlm 0 lm 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=
 .ic v(xdut.vtime)={vdd}
 
 .control
+save clk_pin wend_up wend_dn mark_up xdut.line8 xdut.vtime i(vsupply) i(vclkm) i(vlu) i(vld) i(vlm)
 let half = vdd_level/2
+let half_period = rf_period/2
 let t_window = start_at + settle
 let tstop = t_window + (cycles + 1)*rf_period
-echo "window_timer_block: tran to lock and over the locked cycles"
+echo "window_timer_block: tran from the rail to lock and over the locked cycles"
 tran 10p $&tstop 0 10p
 
-* lock: the loop's first up step, which ends the coarse steps
-let t_up = -1
-meas tran t_up when v(xdut.coarse)=$&half fall=1 from=$&start_at
-if t_up < 0
-  echo "window_timer_block: the loop never stepped up"
-  quit 1
-end
-let lock_ns = (t_up - start_at)*1e9
-meas tran vtime_lock find v(xdut.vtime) at=$&t_up
-
-* each locked cycle: end, mark and calibration times, resets and falls
+* lock: the last cycle whose line delay is more than 3 % from half the period
+echo "window_timer_block: line delay in each cycle from started"
 let n = 0
-let up_min = 1 
+let last_out = 0
+let total = floor((tstop - start_at)/rf_period) - 1
+while n < total
+  let t0 = start_at + n*rf_period
+  let t_rise = -1
+  let t_end = -1
+  meas tran t_rise when v(clk_pin)=$&half rise=1 from=$&t0
+  meas tran t_end when v(xdut.line8)=$&half rise=1 from=$&t_rise
+  if (t_rise < 0) | (t_end < 0)
+    let last_out = n
+  else
+    if abs(t_end - t_rise - half_period) > 0.03*half_period
+      let last_out = n
+    end
+  end
+  let n = n + 1
+end
+let lock_ns = (last_out + 1)*rf_period*1e9
+let t_probe = tstop - 1n
+meas tran vtime_locked find v(xdut.vtime) at=$&t_probe
+
+* end times, mark and line delay over the locked cycles
+echo "window_timer_block: end times over the locked cycles"
+let n = 0
+let up_min = 1
 let up_max = 0
 let up_sum = 0
 let dn_min = 1
 let dn_max = 0
 let dn_sum = 0
-let mk_min = 1
-let mk_max = 0
 let mk_sum = 0
-let cal_min = 1
-let cal_max = 0
-let race_min = 1
-let fall_max = 0
+let line_min = 1
+let line_max = 0
+let line_sum = 0
+let missing = 0
 while n < cycles
   let t0 = t_window + n*rf_period - 0.2*rf_period
   let t_rise = -1
@@ -75,109 +90,61 @@ while n < cycles
   let t_wu = -1
   let t_wd = -1
   let t_mk = -1
-  let t_cal = -1
-  let t_reset = -1
-  let t_wuf = -1
-  let t_wdf = -1
+  let t_end = -1
   meas tran t_rise when v(clk_pin)=$&half rise=1 from=$&t0
   meas tran t_fall when v(clk_pin)=$&half fall=1 from=$&t_rise
   meas tran t_wu when v(wend_up)=$&half rise=1 from=$&t_rise
   meas tran t_mk when v(mark_up)=$&half rise=1 from=$&t_rise
   meas tran t_wd when v(wend_dn)=$&half rise=1 from=$&t_fall
-  meas tran t_cal when v(xdut.fired)=$&half rise=1 from=$&t_rise
-  meas tran t_reset when v(xdut.fired)=$&half fall=1 from=$&t_cal
-  meas tran t_wuf when v(wend_up)=$&half fall=1 from=$&t_fall
-  meas tran t_wdf when v(wend_dn)=$&half fall=1 from=$&t_fall
-  if (t_rise < 0) | (t_fall < 0) | (t_wu < 0) | (t_mk < 0) | (t_wd < 0) | (t_cal < 0) | (t_reset < 0) | (t_wuf < 0)
-    echo "window_timer_block: an edge is missing in a locked cycle"
-    quit 1
-  end
-  let d_up = t_wu - t_rise
-  let d_dn = t_wd - t_fall
-  let d_mk = t_mk - t_rise
-  let d_cal = t_cal - t_rise
-  let d_race = t_reset - t_fall
-  let d_fall = t_wuf - t_fall
-  let up_sum = up_sum + d_up
-  let dn_sum = dn_sum + d_dn
-  let mk_sum = mk_sum + d_mk
-  if d_up < up_min
-    let up_min = d_up
-  end
-  if d_up > up_max
-    let up_max = d_up
-  end
-  if d_dn < dn_min
-    let dn_min = d_dn
-  end
-  if d_dn > dn_max
-    let dn_max = d_dn
-  end
-  if d_mk < mk_min
-    let mk_min = d_mk
-  end
-  if d_mk > mk_max
-    let mk_max = d_mk
-  end
-  if d_cal < cal_min
-    let cal_min = d_cal
-  end
-  if d_cal > cal_max
-    let cal_max = d_cal
-  end
-  if d_race < race_min
-    let race_min = d_race
-  end
-  if d_fall > fall_max
-    let fall_max = d_fall
+  meas tran t_end when v(xdut.line8)=$&half rise=1 from=$&t_rise
+  if (t_rise < 0) | (t_fall < 0) | (t_wu < 0) | (t_mk < 0) | (t_wd < 0) | (t_end < 0)
+    let missing = missing + 1
+  else
+    let d_up = t_wu - t_rise
+    let d_dn = t_wd - t_fall
+    let d_line = t_end - t_rise
+    let up_sum = up_sum + d_up
+    let dn_sum = dn_sum + d_dn
+    let mk_sum = mk_sum + t_mk - t_rise
+    let line_sum = line_sum + d_line
+    let up_min = min(up_min, d_up)
+    let up_max = max(up_max, d_up)
+    let dn_min = min(dn_min, d_dn)
+    let dn_max = max(dn_max, d_dn)
+    let line_min = min(line_min, d_line)
+    let line_max = max(line_max, d_line)
   end
   let n = n + 1
 end
-
-* end times against their targets, dither over the locked cycles
+if missing > 0
+  echo "window_timer_block: an edge is missing in $&missing locked cycles"
+  quit 1
+end
+let quarter = rf_period/4
+let line_ns = line_sum/cycles*1e9
+let line_err_pct = 100*max(abs(line_max - half_period), abs(line_min - half_period))/half_period
+let line_dither_pct = 100*(line_max - line_min)/(line_sum/cycles)
 let wend_up_ns = up_sum/cycles*1e9
 let wend_dn_ns = dn_sum/cycles*1e9
 let mark_ns = mk_sum/cycles*1e9
-let wend_up_err_ps = max(abs(up_max - 1.8n), abs(up_min - 1.8n))*1e12
-let wend_dn_err_ps = max(abs(dn_max - 1.8n), abs(dn_min - 1.8n))*1e12
+let wend_up_err_ps = max(abs(up_max - quarter), abs(up_min - quarter))*1e12
+let wend_dn_err_ps = max(abs(dn_max - quarter), abs(dn_min - quarter))*1e12
 let wend_up_dither_pct = 100*(up_max - up_min)/(up_sum/cycles)
 let wend_dn_dither_pct = 100*(dn_max - dn_min)/(dn_sum/cycles)
-let mark_dither_pct = 100*(mk_max - mk_min)/(mk_sum/cycles)
-let half_period = rf_period/2
-let cal_err_pct = 100*max(abs(cal_max - half_period), abs(cal_min - half_period))/half_period
-let cal_min_ns = cal_min*1e9
-let cal_max_ns = cal_max*1e9
-let race_margin_ps = race_min*1e12
-let wend_fall_ns = fall_max*1e9
-print lock_ns vtime_lock wend_up_ns wend_dn_ns mark_ns wend_up_err_ps wend_dn_err_ps
-print wend_up_dither_pct wend_dn_dither_pct mark_dither_pct cal_err_pct cal_min_ns cal_max_ns
-print race_margin_ps wend_fall_ns
-
-* rise time of each output in the last cycle
-let t_last = t_window + (cycles - 1)*rf_period
-let lo = 0.1*vdd_level
-let hi = 0.9*vdd_level
-meas tran tu10 when v(wend_up)=$&lo rise=1 from=$&t_last
-meas tran tu90 when v(wend_up)=$&hi rise=1 from=$&t_last
-meas tran td10 when v(wend_dn)=$&lo rise=1 from=$&t_last
-meas tran td90 when v(wend_dn)=$&hi rise=1 from=$&t_last
-meas tran tm10 when v(mark_up)=$&lo rise=1 from=$&t_last
-meas tran tm90 when v(mark_up)=$&hi rise=1 from=$&t_last
-let wend_up_rise_ps = (tu90 - tu10)*1e12
-let wend_dn_rise_ps = (td90 - td10)*1e12
-let mark_rise_ps = (tm90 - tm10)*1e12
-print wend_up_rise_ps wend_dn_rise_ps mark_rise_ps
+print lock_ns vtime_locked line_ns line_err_pct line_dither_pct
+print wend_up_ns wend_dn_ns mark_ns wend_up_err_ps wend_dn_err_ps wend_up_dither_pct wend_dn_dither_pct
 
 * power from the rail over the locked cycles, and the share that charges the loads
-let t_end = t_window + cycles*rf_period
-meas tran i_rail avg i(vsupply) from=$&t_window to=$&t_end
+let t_end_window = t_window + cycles*rf_period
+meas tran i_rail avg i(vsupply) from=$&t_window to=$&t_end_window
 let iload = max(i(vlu), 0) + max(i(vld), 0) + max(i(vlm), 0)
-meas tran i_load avg iload from=$&t_window to=$&t_end
+meas tran i_load avg iload from=$&t_window to=$&t_end_window
 let power_uw = -i_rail*vdd_level*1e6
 let load_uw = i_load*vdd_level*1e6
 let own_uw = power_uw - load_uw
 
 * clock pin load: charge into the pin over one rising edge
+let t_last = t_window + (cycles - 1)*rf_period
 let iclk = max(i(vclkm), 0)
 let t_edge = t_last - 0.1n
 let t_edge_end = t_last + 1n
