@@ -37,7 +37,7 @@ xlm 0 lm 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=
 .ic v(xdut.vtime)={vdd}
 
 .control
-save clk_pin wend_up wend_dn mark_up xdut.line8 xdut.vtime i(vsupply) i(vclkm) i(vlu) i(vld) i(vlm)
+save clk_pin wend_up wend_dn mark_up xdut.cal_fired xdut.vtime i(vsupply) i(vclkm) i(vlu) i(vld) i(vlm)
 let half = vdd_level/2
 let half_period = rf_period/2
 let t_window = start_at + settle
@@ -45,21 +45,24 @@ let tstop = t_window + (cycles + 1)*rf_period
 echo "window_timer_block: tran from the rail to lock and over the locked cycles"
 tran 10p $&tstop 0 10p
 
-* lock: the last cycle whose line delay is more than 3 % from half the period
-echo "window_timer_block: line delay in each cycle from started"
+* lock: the last cycle whose calibration ramp fires more than 3 % of half
+* the period from clk's fall
+echo "window_timer_block: calibration fire against clk's fall in each cycle from started"
 let n = 0
 let last_out = 0
 let total = floor((tstop - start_at)/rf_period) - 1
 while n < total
   let t0 = start_at + n*rf_period
   let t_rise = -1
-  let t_end = -1
+  let t_fall = -1
+  let t_fire = -1
   meas tran t_rise when v(clk_pin)=$&half rise=1 from=$&t0
-  meas tran t_end when v(xdut.line8)=$&half rise=1 from=$&t_rise
-  if (t_rise < 0) | (t_end < 0)
+  meas tran t_fall when v(clk_pin)=$&half fall=1 from=$&t_rise
+  meas tran t_fire when v(xdut.cal_fired)=$&half rise=1 from=$&t_rise
+  if (t_rise < 0) | (t_fall < 0) | (t_fire < 0)
     let last_out = n
   else
-    if abs(t_end - t_rise - half_period) > 0.03*half_period
+    if abs(t_fire - t_fall) > 0.03*half_period
       let last_out = n
     end
   end
@@ -69,7 +72,7 @@ let lock_ns = (last_out + 1)*rf_period*1e9
 let t_probe = tstop - 1n
 meas tran vtime_locked find v(xdut.vtime) at=$&t_probe
 
-* end times, mark and line delay over the locked cycles
+* end times, mark and calibration fire over the locked cycles
 echo "window_timer_block: end times over the locked cycles"
 let n = 0
 let up_min = 1
@@ -79,9 +82,11 @@ let dn_min = 1
 let dn_max = 0
 let dn_sum = 0
 let mk_sum = 0
-let line_min = 1
-let line_max = 0
-let line_sum = 0
+let mk_min = 1
+let mk_max = 0
+let fire_min = 1
+let fire_max = -1
+let fire_sum = 0
 let missing = 0
 while n < cycles
   let t0 = t_window + n*rf_period - 0.2*rf_period
@@ -96,23 +101,26 @@ while n < cycles
   meas tran t_wu when v(wend_up)=$&half rise=1 from=$&t_rise
   meas tran t_mk when v(mark_up)=$&half rise=1 from=$&t_rise
   meas tran t_wd when v(wend_dn)=$&half rise=1 from=$&t_fall
-  meas tran t_end when v(xdut.line8)=$&half rise=1 from=$&t_rise
+  meas tran t_end when v(xdut.cal_fired)=$&half rise=1 from=$&t_rise
   if (t_rise < 0) | (t_fall < 0) | (t_wu < 0) | (t_mk < 0) | (t_wd < 0) | (t_end < 0)
     let missing = missing + 1
   else
     let d_up = t_wu - t_rise
     let d_dn = t_wd - t_fall
-    let d_line = t_end - t_rise
+    let d_fire = t_end - t_fall
     let up_sum = up_sum + d_up
     let dn_sum = dn_sum + d_dn
-    let mk_sum = mk_sum + t_mk - t_rise
-    let line_sum = line_sum + d_line
+    let d_mk = t_mk - t_rise
+    let mk_sum = mk_sum + d_mk
+    let mk_min = min(mk_min, d_mk)
+    let mk_max = max(mk_max, d_mk)
+    let fire_sum = fire_sum + d_fire
     let up_min = min(up_min, d_up)
     let up_max = max(up_max, d_up)
     let dn_min = min(dn_min, d_dn)
     let dn_max = max(dn_max, d_dn)
-    let line_min = min(line_min, d_line)
-    let line_max = max(line_max, d_line)
+    let fire_min = min(fire_min, d_fire)
+    let fire_max = max(fire_max, d_fire)
   end
   let n = n + 1
 end
@@ -120,19 +128,23 @@ if missing > 0
   echo "window_timer_block: an edge is missing in $&missing locked cycles"
   quit 1
 end
-let quarter = rf_period/4
-let line_ns = line_sum/cycles*1e9
-let line_err_pct = 100*max(abs(line_max - half_period), abs(line_min - half_period))/half_period
-let line_dither_pct = 100*(line_max - line_min)/(line_sum/cycles)
+let cal_offset_ps = fire_sum/cycles*1e12
+let cal_spread_ps = (fire_max - fire_min)*1e12
 let wend_up_ns = up_sum/cycles*1e9
 let wend_dn_ns = dn_sum/cycles*1e9
 let mark_ns = mk_sum/cycles*1e9
-let wend_up_err_ps = max(abs(up_max - quarter), abs(up_min - quarter))*1e12
-let wend_dn_err_ps = max(abs(dn_max - quarter), abs(dn_min - quarter))*1e12
+let wend_up_min_ns = up_min*1e9
+let wend_up_max_ns = up_max*1e9
+let wend_dn_min_ns = dn_min*1e9
+let wend_dn_max_ns = dn_max*1e9
+let mark_min_ns = mk_min*1e9
+let mark_max_ns = mk_max*1e9
 let wend_up_dither_pct = 100*(up_max - up_min)/(up_sum/cycles)
 let wend_dn_dither_pct = 100*(dn_max - dn_min)/(dn_sum/cycles)
-print lock_ns vtime_locked line_ns line_err_pct line_dither_pct
-print wend_up_ns wend_dn_ns mark_ns wend_up_err_ps wend_dn_err_ps wend_up_dither_pct wend_dn_dither_pct
+print lock_ns vtime_locked cal_offset_ps cal_spread_ps
+print wend_up_ns wend_up_min_ns wend_up_max_ns wend_up_dither_pct
+print wend_dn_ns wend_dn_min_ns wend_dn_max_ns wend_dn_dither_pct
+print mark_ns mark_min_ns mark_max_ns
 
 * power from the rail over the locked cycles, and the share that charges the loads
 let t_end_window = t_window + cycles*rf_period
