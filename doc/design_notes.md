@@ -305,7 +305,7 @@ The model steps the selector as the RTL does. At tt with 80 uA the selector shou
 
 ## Third pulse path
 
-The blocks of the third pulse path (Dinrex architecture) were built and measured on block benches from their schematics, each at tt, at ss and 0 C, and at ff and 70 C, before any whole-circuit run. They are kept on the branches pulse3-stage, pulse3-latch and pulse3-timer, and the top level still runs the second pulse path, because the window timer does not work yet.
+The blocks of the third pulse path (Dinrex architecture) were built and measured on block benches from their schematics, each at tt, at ss and 0 C, and at ff and 70 C, before any whole-circuit run. They are kept in the history, not in the tree: the power stage at 7ead19b, the delay latch at 147b335, their wiring into the top level and the whole-circuit benches at 5c2a1f7, and the three window timer attempts at 49b7a2b, 02065f7 and 6b7baa3 (`git show COMMIT:spice/window_timer.spice`). The top level still runs the second pulse path, because the window timer does not work yet.
 
 ### Power stage
 
