@@ -19,8 +19,6 @@ GROUPS = {
     "comparators": ("xcmp_up", "xcmp_dn"),
     "drivers": ("xdrv_up", "xdrv_dn"),
     "switch_ports": ("xsw_up", "xsw_dn"),
-    "timer": ("xtimer",),
-    "flags": ("xflags",),
     "selector": ("xpfm",),
     "ota": ("xota",),
     "divider": ("xdiv",),
@@ -53,6 +51,7 @@ def metered_top(top_text, ports):
             out.append(line)
             continue
         nets = [f for f in fields[1:] if "=" not in f]
+        params = [f for f in fields[1:] if "=" in f]
         cell = nets.pop().lower()
         if cell.startswith(KIT_PREFIX):
             out.append(line)
@@ -69,7 +68,7 @@ def metered_top(top_text, ports):
         meter = f"vm_{instance}"
         supply = nets[index]
         nets[index] = f"vdd_{instance}"
-        out.append(" ".join([fields[0], *nets, cell]))
+        out.append(" ".join([fields[0], *nets, cell, *params]))
         out.append(f"{meter} {supply} vdd_{instance} 0")
         meters.append(instance)
     if not meters:

@@ -21,7 +21,7 @@ CELLS = """.subckt latch rf trip
 
 TOP = """.subckt top rfp vdd vdd_ctl vss
 XCDEC vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
-xlat_up rfp trip vcon vdd_ctl vss latch
+xlat_up rfp trip vcon vdd_ctl vss latch size=2
 xdrv_up trip gate vmax
 + vdd vss driver
 xsw_up rfp gate vdd vdd vss switch
@@ -41,7 +41,7 @@ def test_meter_goes_in_the_vdd_port_only():
     top, meters = power_table.metered_top(TOP, power_table.subckt_ports(CELLS))
     lines = top.splitlines()
     assert meters == ["xlat_up", "xdrv_up", "xsw_up"]
-    assert "xlat_up rfp trip vcon vdd_xlat_up vss latch" in lines
+    assert "xlat_up rfp trip vcon vdd_xlat_up vss latch size=2" in lines
     assert "vm_xlat_up vdd_ctl vdd_xlat_up 0" in lines
     assert "xsw_up rfp gate vdd vdd_xsw_up vss switch" in lines
     assert "vm_xsw_up vdd vdd_xsw_up 0" in lines
