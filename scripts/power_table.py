@@ -8,6 +8,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dinrex import trim  # noqa: E402
 
 # Window of regulate, in us: 96 RF cycles after 128 from the presets
 START_US = 128 / 144
@@ -94,7 +97,6 @@ def deck_text(header, netlist, settled, meters):
     reads = "\n".join(
         f"meas tran {name}_a avg i(v.xdut.vm_{name}) from={START_US:.5f}u to={STOP_US:.5f}u"
         for name in meters)
-    prints = " ".join(f"{name}_a" for name in meters)
     return f"""Dinrex power by block
 .include {header}
 .include {netlist}
@@ -113,23 +115,19 @@ meas tran sense_w avg p_sense from={START_US:.5f}u to={STOP_US:.5f}u
 meas tran clock_w avg p_clock from={START_US:.5f}u to={STOP_US:.5f}u
 meas tran ctl_a avg i(vctl) from={START_US:.5f}u to={STOP_US:.5f}u
 meas tran rail_v avg v(vdd) from={START_US:.5f}u to={STOP_US:.5f}u
-print {prints} sense_w clock_w ctl_a rail_v
 .endc
 .end
 """
 
 
 def read_values(log, names):
-    """Return {name: value} for each name printed as 'name = number' in the log."""
+    """Return {name: value} for each name that the log gives once as 'name = number'."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?mi)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-        if not found:
-            raise PowerError(f"{name} was not printed")
         try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise PowerError(f"{name} is not a number: {found[-1]}") from None
+            values[name] = trim.parse_reading(log, name)
+        except ValueError as error:
+            raise PowerError(f"{name}: {error}") from None
     return values
 
 

@@ -79,11 +79,12 @@ def test_block_outside_every_group_fails():
 
 
 def test_readings_parse_and_garbled_fails():
-    print("a printed current, then a garbled and a missing one")
-    log = "xlat_up_a = 3.000000e-05\nrail_v = 9.980000e-01\n"
+    print("a measured current, then a garbled and a missing one")
+    log = ("xlat_up_a           =  3.000000e-05 from=  8.888900e-07 to=  1.555560e-06\n"
+           "rail_v              =  9.980000e-01 from=  8.888900e-07 to=  1.555560e-06\n")
     values = power_table.read_values(log, ["xlat_up_a", "rail_v"])
     assert values == {"xlat_up_a": 3e-05, "rail_v": 0.998}
-    with pytest.raises(power_table.PowerError, match="not a number"):
+    with pytest.raises(power_table.PowerError, match="garbled"):
         power_table.read_values("ctl_a = nan(x)\n", ["ctl_a"])
-    with pytest.raises(power_table.PowerError, match="was not printed"):
+    with pytest.raises(power_table.PowerError, match="found 0"):
         power_table.read_values(log, ["ctl_a"])
