@@ -410,6 +410,44 @@ end
 echo "run 10 mismatches: $&f"
 let const.failures = const.failures + f
 
+* seen set from the last period and long low: the period's end clears seen, so
+* the next check steps down. The clear is the only path from a period with long
+* to a step down.
+echo "run 11: 144 to 36 MHz at the check after a period with long"
+alterparam n0 = 120
+alterparam s144 = 1
+alterparam s36 = 0
+alterparam seen0 = 1
+alterparam wake0 = 1
+alterparam tl1 = 1
+alterparam tl2 = 2
+reset
+tran 100p 1.125u
+linearize v(wake) v(r144) v(r36) v(r18) v(vdd)
+* Count 127 is cycle 7, and the next check steps the rate at the falling edge
+* of cycle 134, so cycle 135 is free and 36 MHz runs from cycle 136.
+let k = 0
+let f = 0
+while k < 160
+  let i = floor((tedge + k*tper + 2n)/100p + 0.5)
+  let j = floor((tedge + k*tper + 6n)/100p + 0.5)
+  let m = floor((tedge + k*tper + 3.2n)/100p + 0.5)
+  let h = v(vdd)[i]/2
+  let on = (k le 135) + (k gt 135)*((k - 4*floor(k/4)) eq 3)
+  let want = 4*(k le 134) + 2*(k ge 136)
+  let code = 4*(v(r144)[m] gt h) + 2*(v(r36)[m] gt h) + (v(r18)[m] gt h)
+  let f = f + ((v(wake)[i] gt h) ne on) + ((v(wake)[j] gt h) ne on) + (code ne want)*(k ne 135)
+  let wa = v(wake)[i] gt h
+  let wb = v(wake)[j] gt h
+  let ba = v(r144)[m] gt h
+  let bb = v(r36)[m] gt h
+  let bc = v(r18)[m] gt h
+  echo "run11 $&k $&wa $&wb $&ba $&bb $&bc" >> pfm_logic_samples.txt
+  let k = k + 1
+end
+echo "run 11 mismatches: $&f"
+let const.failures = const.failures + f
+
 setplot const
 print failures
 print wake_delay_ps

@@ -18,6 +18,7 @@ module pfm_vectors_tb;
         int       start;
         bit [2:0] code;
         bit       wake_start;
+        bit       seen_start;
         int       cycles;
         real      end_ps;
         bit       ramp;
@@ -159,7 +160,7 @@ module pfm_vectors_tb;
         rail_ok = 1'b1;
         #1;
         dut.count = 7'(c.start);
-        dut.seen = 1'b0;
+        dut.seen = c.seen_start;
         dut.r144 = code[2];
         dut.r36 = code[1];
         dut.r18 = code[0];
@@ -186,6 +187,7 @@ module pfm_vectors_tb;
         c.start = start;
         c.code = code;
         c.wake_start = wake_start;
+        c.seen_start = 1'b0;
         c.cycles = 24;
         c.end_ps = 170000.0;
         c.ramp = 1'b0;
@@ -259,6 +261,14 @@ module pfm_vectors_tb;
         c.end_ps = 505000.0;
         c.long_cycle = 0;
         c.long_offset_ps = 500.0 - EDGE_PS;
+        run_case(c);
+
+        // Step down at the check after a period with long: seen starts set
+        // and long stays low, so the period's end must clear it
+        c = stepped("run11", 120, 3'b100, 1'b1);
+        c.seen_start = 1'b1;
+        c.cycles = 160;
+        c.end_ps = 1125000.0;
         run_case(c);
 
         $fclose(out);
