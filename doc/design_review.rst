@@ -428,3 +428,20 @@ The plan of the third pulse path (Dinrex architecture, sections Timing of one ha
      - No skip comparator (P1).
      - latch_window bench with VCON at 0.85 V
 
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ss, 0 C, 0.97 V: the period-end clear lifts seen_b through four pfet_01v8 in series, to 0.53 V, so the selector never leaves 144 MHz.
+     - serious
+     - An nMOS clears seen, decoded from c0.
+     - pfm_logic run 11

@@ -14,7 +14,7 @@ The block diagram and the pulse path are described in Dinrex architecture. The d
 | vdd_ctl | input | Supply of the comparators, latches, OTA, divider and selector. Tie it to vdd. |
 | vss | ground | Ground and substrate. |
 | vref | input | Reference, 0.60 V. |
-| clk | input | 144 MHz clock, rising at the upward zero crossing of rfp - rfn. |
+| clk | input | 144 MHz clock, rising at the upward zero crossing of rfp - rfn. The benches drive it at 50 % duty. The selector clears its period flag in the high half of each period's last cycle, which takes 1.6 ns of it at ss, 0 C and 0.97 V (Dinrex design notes, section PFM selector). |
 | trim0 to trim4 | input | Trim code, static CMOS levels referred to vdd. |
 
 ## Operating conditions
@@ -77,8 +77,9 @@ The start-up runs from a discharged rail into 10 kOhm, at each corner's own RF a
 |---|---|---|---|---|---|---|---|
 | window_reverse | at most 5 % | 2.24 % | 21.0 % | 21.0 % | -1.09 % | -1.09 % | unmet |
 | pfm_logic | 0 failures | 0 | 0 | 0 | 0 | 0 | met |
+| rtl_match | 0 mismatched bits | 0 of 2524 | 0 of 2496 | 0 of 2496 | 0 of 2552 | 0 of 2552 | met |
 
-window_reverse is measured at an RF amplitude of 1.3 V, so the two ss corners are one run and so are the two ff corners, and CI runs it once a process corner. The figure is the enabled cycle's reverse charge less the idle cycle's, so a pulse that adds none reads slightly below zero, as at ff, 70 C. window_reverse is from the extracted core and pfm_logic from the schematic selector, both in the CI run of 05d4abb, and the CI run of 0902065 gave the same figures.
+window_reverse is measured at an RF amplitude of 1.3 V, so the two ss corners are one run and so are the two ff corners, and CI runs it once a process corner. The figure is the enabled cycle's reverse charge less the idle cycle's, so a pulse that adds none reads slightly below zero, as at ff, 70 C. window_reverse is from the extracted core in the CI run of 05d4abb, and the CI run of 0902065 gave the same figures. pfm_logic and rtl_match have no RF drive either, so they are also one run a process corner. They are from the schematic selector in `signoff sim` runs of commit 94dc605, whose pfm_logic bench steps the selector through every rate change, illegal state and rail ramp, and through a period's end that clears the flag of a period with long. rtl_match counts the bits that differ from the selector's RTL among those that the bench samples. With the rail at 0.95, 0.98 and 1.03 V at ss, 0 C, at 0.97 and 1.03 V at tt, and at 0.97 and 1.06 V at ff, 70 C, both rows were also 0 (`signoff sim --at vdd`, same commit).
 
 ### Rows recorded over the five corners
 

@@ -45,9 +45,10 @@ In a whole-circuit trial at tt with wake held at the 36 MHz pattern, the rail fe
 - The first wake stage put two wide pMOS in series and took 632 ps at tt. It is now one gate driving a single 16 um pMOS, with wider restoring devices on that gate against charge sharing in skipped cycles.
 - A rail detector built on a pMOS of L 0.25 um or less leaked enough at ff and 70 C to drop its threshold to 0.25 V. It uses a 14/0.3 um pMOS against two nfet_01v8_lvt of L 20 um in series, with hysteresis across one of them. The regular nfet_01v8 at 0.42/20 um stops ngspice at ss with a failed model check.
 - The detector pMOS's drain coupled rail_ok up with a fast rail ramp. A 50 fF MIM and a stronger hysteresis device hold rail_ok low. Below about 0.7 V the clocked pull-down and keeper of the wake stage beat the forcing pMOS, so both are now cut by a device gated on rail_ok.
-- The flip-flop's clock-to-output is 1.0 to 1.9 ns at ss and 0 C (0.49 to 0.79 ns at tt), against 200 ps planned, and wake rises 551 ps after clk at ss (245 ps at tt), against 400 ps planned. The selector therefore counts falling clk edges and samples full and long mid-cycle, where they are stable.
+- The flip-flop's clock-to-output is 1.0 to 1.9 ns at ss and 0 C (0.49 to 0.79 ns at tt), against 200 ps planned, and wake rises 559 ps after clk at ss (246 ps at tt; pfm_logic, signoff sim of 94dc605), against 400 ps planned. The selector therefore counts falling clk edges and samples full and long mid-cycle, where they are stable.
+- After a period with long, with long low through the next period's end, the selector never left 144 MHz at ss, 0 C and 0.97 V (pfm_logic run 11 on c54630f, signoff sim: 60 failures, and 84 of 2496 bits differed from the RTL). seen_b could rise only through four pfet_01v8 of 0.84 um in series, gated by long, check_b, rate_ckb and clkb, so the clear began only once rate_ck had settled, 1.4 ns after the clk rising edge of count 127, and seen_b reached 0.53 V before clk fell. No earlier run cleared seen from high. The clear is now clr, a NAND of clk, c0 and counts 126 to 127, inverted, which pulls seen low through an nfet_01v8_lvt, and seen_b then completes the latch through two 3.36 um pMOS. c0 settles before the clk edge at ss. In scratch runs of the selector alone from count 120 (the pfm_logic fixture, netlist of 94dc605), seen falls to half the rail 0.77 ns after the clk edge at ss, 0 C and 0.97 V, and seen_b, which holds the state once clr ends, reaches 80 % of the rail at 1.59 ns (2.18 ns at 0.95 V, 1.52 ns with a 40 % clk duty, 0.59 ns at tt, 0.32 ns at ff, 70 C and 1.03 V). The rate register's input moves 3.6 to 4.5 ns after rate_ck, and clr stays off in the next cycle. Two first tries, both with a pMOS clear, were slower in the same runs: a NAND with rate_ck and two 1.68 um pMOS brought seen to half the rail at 3.23 ns and failed at 0.95 V, and a five-high NAND from c0 with two 3.36 um pMOS at 1.82 ns and failed at 0.93 V. A longer flag sequence from count 100 (long, then none, then full, then long again, 300 cycles) differed from the RTL in 56 of 1497 bits with the earlier selector at ss, 0 C at 0.97 and 0.98 V, and in none with the mended one there and at tt (scratch runs).
 
-The pfm_logic deck also writes every bit that it samples to its run folder, and the bench's post script compares them with tests/cases/pfm_logic_vectors.txt, which `make vectors` generates by driving rtl/pfm_selector.sv with each run's preset state and its full, long and rail timing in clk cycles. The rate bits of the cycle in which the register settles after a step are not compared, and neither is wake while a ramped rail is below 0.7 V. In `signoff sim` runs of commit f739f58, 1727 bits at tt and 1699 at ss, 0 C and 1.3 V were compared and none differed (rtl_match).
+The pfm_logic deck also writes every bit that it samples to its run folder, and the bench's post script compares them with tests/cases/pfm_logic_vectors.txt, which `make vectors` generates by driving rtl/pfm_selector.sv with each run's preset state and its full, long and rail timing in clk cycles. The rate bits of the cycle in which the register settles after a step are not compared, and neither is wake while a ramped rail is below 0.7 V. Run 11 starts at count 120 with seen set and long low, so only the period's end clearing seen lets the next check step down. The figures of rtl_match are in Dinrex datasheet, section Pulse path.
 
 ## Cap and mismatch
 
@@ -88,7 +89,7 @@ That put CI near 570 CPU-minutes, about 75 minutes on 8 free cores, against the 
 
 ## Simulation time
 
-The whole circuit has about 460 transistors, 297 of them in the selector. With reltol 1e-3 and gear alone, a 2 us whole-circuit run at a 50 ps maximum step took 13 to 17 minutes of one thread (CI run of 81b943f), and CI needed about 570 CPU-minutes. Two changes brought this down.
+The whole circuit has about 470 transistors, 310 of them in the selector. With reltol 1e-3 and gear alone, a 2 us whole-circuit run at a 50 ps maximum step took 13 to 17 minutes of one thread (CI run of 81b943f), and CI needed about 570 CPU-minutes. Two changes brought this down.
 
 - The configuration now sets `klu abstol=1e-10 vntol=1e-5` beside reltol 1e-3 and gear. On a 0.4 us slice of the regulate deck at tt the CPU time fell from 84 s to 66 s with KLU alone and to 47 s with the looser absolute tolerances, with the rail's mean and minimum within 10 uV of the first run and VCON within 20 uV (scratch runs on this machine, lightly loaded; under a load of 11 on its 8 cores the same pair took 176 s and 140 s). abstol 1e-9 with vntol 1e-4, or chgtol 1e-15 added, was slower.
 - regulate starts from each corner's settled state, so it now runs 1.56 us and measures 96 RF cycles after 128 (about three loop time constants), which hold whole selector periods at every rate. It was lengthened from a first cut of 1.39 us, measured after 104 cycles, to give a rail seeded at the corner's vdd more time to settle; no CI run used the first cut. dc_trim measures 32 RF cycles after its three loop time constants.
