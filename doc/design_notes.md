@@ -141,6 +141,19 @@ The clean-clone CI run of dd0c7c0 (.ci/run with an empty HOME on this 8-core mac
 
 The faults took 86 s and the four block configurations under 1 minute each. The regulate decks did not change, yet a regulate run took 3.0 to 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 235 CPU-minutes.
 
+The clean-clone CI run of 0c33347 (.ci/run with an empty HOME on this 8-core machine, with nothing else running) took 30.7 minutes and 208 CPU-minutes (12416.2 s user, 84.5 s system) and ended SIGNOFF OPEN with exit 0; on 2 cores the same CPU time would need about 104 minutes, inside CI's 120. The four block configurations passed and the three whole-circuit faults and the gate driver's fault were caught. Against the run of dd0c7c0 every whole-circuit bench took about 30 % longer, pfm_logic about 55 % longer; the cause of the general rise, whether the selector's added clear path or the machine, was not traced. The wall time of each bench's runs, from their folders' time stamps, was:
+
+| Bench | Runs | Wall time, total | Longest run |
+|---|---|---|---|
+| dc_trim | 15 | 72.5 minutes | 6.2 minutes |
+| startup | 5 | 59.3 minutes | 14.2 minutes |
+| regulate | 8 | 31.9 minutes | 4.6 minutes |
+| model_dc | 5 | 14.5 minutes | 3.8 minutes |
+| pfm_logic | 3 | 9.6 minutes | 3.3 minutes |
+| model | 5 | 8.6 minutes | 2.1 minutes |
+| trim, window, switch_off | 13 | 5.6 minutes | 0.7 minutes |
+| logic_flow, logic_bench | 2 | 1.2 minutes | 1.2 minutes |
+
 `signoff sim signoff/rectifier.toml regulate --corner tt` runs regulate four times: at tt, and at tt with amp 1.3, 1.45 and 1.6 V for the efficiency and control_power rows. The runs at tt and at tt with amp 1.45 V printed identical figures, so one of them is spent twice in every CI run. The locked rows ask for both, and the command does not merge them.
 
 `make regulate` from a fresh clone of 0c73c74, with an empty HOME, set up the Python environment, drew the core and ran the four regulate runs in 160 s of wall time and 602 s of CPU. It printed regulation_typical at 2.67 mV and exits with status 1, because the efficiency and control_power rows miss.
