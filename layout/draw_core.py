@@ -634,13 +634,11 @@ def draw_folded_resistor(canvas, part):
         y0 = y_first + index * RESISTOR_PITCH
         canvas.box(POLY, x1, y0 - 0.175, x2, y0 + 0.175)
         canvas.box(POLY_RES, x1 + RES_HEAD, y0 - 0.175, x2 - RES_HEAD, y0 + 0.175)
-        for side, start in (("left", x1), ("right", x2 - RES_HEAD)):
-            # a 2 um licon from the body's edge to 0.08 um short of the
-            # poly's end (licon.8a), so that npc, 0.095 um past that end,
-            # encloses it by 0.175 um (licon.15)
-            inner = start + RES_HEAD if side == "left" else start
-            outer = start + 0.08 if side == "left" else start + RES_HEAD - 0.08
-            canvas.box(LICON, inner, y0 - 0.095, outer, y0 + 0.095)
+        # Each head's 2 um licon runs from the body's edge to 0.08 um short
+        # of the poly's end (licon.8a), so that npc, 0.095 um past that end,
+        # encloses it by 0.175 um (licon.15).
+        for side, start, licon_x in (("left", x1, x1 + 0.08), ("right", x2 - RES_HEAD, x2 - RES_HEAD)):
+            canvas.box(LICON, licon_x, y0 - 0.095, licon_x + RES_HEAD - 0.08, y0 + 0.095)
             canvas.box(LI, start, y0 - 0.175, start + RES_HEAD, y0 + 0.175)
             if (index, side) in ends:
                 xc, layer = ends[(index, side)]
