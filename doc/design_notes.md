@@ -141,7 +141,7 @@ The clean-clone CI run of dd0c7c0 (.ci/run with an empty HOME on this 8-core mac
 
 The faults took 86 s and the four block configurations under 1 minute each. The regulate decks did not change, yet a regulate run took 3.0 to 3.6 minutes against 5.8 in the run of 0902065, so this machine runs the same decks about 1.6 times faster. The early stop of the start-up bench saved about a third of its runs at tt and ff, and the rest of the fall from 282 CPU-minutes comes from the machine. On the earlier machine the same CI would take about 235 CPU-minutes.
 
-The clean-clone CI run of 0c33347 (.ci/run with an empty HOME on this 8-core machine, with nothing else running) took 30.7 minutes and 208 CPU-minutes (12416.2 s user, 84.5 s system) and ended SIGNOFF OPEN with exit 0; on 2 cores the same CPU time would need about 104 minutes, inside CI's 120. The four block configurations passed and the three whole-circuit faults and the gate driver's fault were caught. Against the run of dd0c7c0 every whole-circuit bench took about 30 % longer, pfm_logic about 55 % longer; the cause of the general rise, whether the selector's added clear path or the machine, was not traced. The wall time of each bench's runs, from their folders' time stamps, was:
+The clean-clone CI run of 0c33347 (.ci/run with an empty HOME on this 8-core machine, with nothing else running) took 30.7 minutes and 208 CPU-minutes (12416.2 s user, 84.5 s system) and ended SIGNOFF OPEN with exit 0; on 2 cores the same CPU time would need about 104 minutes, inside CI's 120. The four block configurations passed and the three whole-circuit faults and the gate driver's fault were caught. Against the run of dd0c7c0 the whole-circuit benches took 19 % (model) to 40 % (startup) longer, and pfm_logic 55 % longer; the cause of the general rise, whether the selector's added clear path or the machine, was not traced. The wall time of each bench's runs, from their folders' time stamps, was:
 
 | Bench | Runs | Wall time, total | Longest run |
 |---|---|---|---|
